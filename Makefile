@@ -1,0 +1,55 @@
+# guaranteedcutoff
+
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNERS := tt ss_hot ss_cold ff_cold
+COSIM := build/cosim/gc_cal_cosim.so
+RTL := rtl/gc_cal.sv rtl/gc_cal_cosim.sv
+
+.PHONY: all venv cosim typical corners test unit signoff layout extract model tuning clean
+
+all: venv cosim
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+cosim: $(COSIM)
+
+# build the logic for d_cosim with Verilator
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen $(addprefix ../../,$(RTL)) --top-module gc_cal_cosim > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	# vlnggen names its output after a .v argument only, so a .sv source gives ".so"
+	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+typical: all
+	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
+
+corners: all
+	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
+	signoff sim signoff/lpf.toml lpf --corner tt --samples 2
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+layout extract model tuning:
+	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

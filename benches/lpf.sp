@@ -1,0 +1,107 @@
+guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at the found code
+
+.include $ROOT/ip/gc_analog.spice
+.include $ROOT/ip/gc_biquad.spice
+.include $ROOT/ip/gc_master.spice
+
+.param force=0 codef=0
+.param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
+
+* supplies and reference
+VVDDA vdda 0 {vdd}
+VVDDD vddd 0 {vddd}
+VVREF vref_s 0 1.2
+RVREF vref_s vref 10
+
+* clock and enable, real edges through a source resistance
+VCLK clk_s 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+RCLK clk_s clk 100
+CCLK clk 0 10f
+VEN en_s 0 pulse({force*vddd} {vddd} 0.5u 2n 2n 1 2)
+REN en_s en 100
+CEN en 0 10f
+
+* input: 100 mV differential DC during calibration, then a 150 mV peak tone at 100 kHz from 20 us
+VCMI cmi 0 0.9
+VDCP dcp cmi pwl(0 0.05 20u 0.05 20.01u 0) ac 0.5
+VDCN dcn cmi pwl(0 -0.05 20u -0.05 20.01u 0) ac 0.5 180
+VTP tonep dcp sin(0 0.075 100k 20u)
+VTN tonen dcn sin(0 -0.075 100k 20u)
+RINP tonep inp 1k
+RINN tonen inn 1k
+
+* the ADC's sampling capacitors
+CLP outp 0 0.5p
+CLN outn 0 0.5p
+
+XDUT vdda vddd 0 vref en inp inn outp outn vcm
++ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp gc_analog
+
+* calibration logic through d_cosim
+AIN [en cmp clk] [den dcmp dclk] inbridge
+.model inbridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p
+ACAL [den dcmp dclk] [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone] calcore
+.model calcore d_cosim simulation="$ROOT/build/cosim/gc_cal_cosim.so"
+AOUT [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone]
++ [lc5 lc4 lc3 lc2 lc1 lc0 lpre lchop lstb lswap lcal done] outbridge
+.model outbridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.3n t_fall=0.3n
+
+* logic outputs into the analog, or the found state forced for AC and noise
+RL5 lc5 code5 {rlogic}
+RL4 lc4 code4 {rlogic}
+RL3 lc3 code3 {rlogic}
+RL2 lc2 code2 {rlogic}
+RL1 lc1 code1 {rlogic}
+RL0 lc0 code0 {rlogic}
+RLP lpre preset {rlogic}
+RLH lchop chop {rlogic}
+RLS lstb strobe {rlogic}
+RLW lswap swap {rlogic}
+RLC lcal calon {rlogic}
+VF5 f5 0 {vddd*floor(codef/32)}
+VF4 f4 0 {vddd*(floor(codef/16) - 2*floor(codef/32))}
+VF3 f3 0 {vddd*(floor(codef/8) - 2*floor(codef/16))}
+VF2 f2 0 {vddd*(floor(codef/4) - 2*floor(codef/8))}
+VF1 f1 0 {vddd*(floor(codef/2) - 2*floor(codef/4))}
+VF0 f0 0 {vddd*(codef - 2*floor(codef/2))}
+VFW fw 0 {vddd}
+RF5 f5 code5 {rforce}
+RF4 f4 code4 {rforce}
+RF3 f3 code3 {rforce}
+RF2 f2 code2 {rforce}
+RF1 f1 code1 {rforce}
+RF0 f0 code0 {rforce}
+RFW fw swap {rforce}
+RFP 0 preset {rforce}
+RFH 0 chop {rforce}
+RFS 0 strobe {rforce}
+RFC 0 calon {rforce}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(done) v(preset) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(swap)
++ i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n)
+tran 5n 32u 0 10n
+let last = length(time) - 1
+let code = 32*(v(code5)[last] gt 0.5) + 16*(v(code4)[last] gt 0.5) + 8*(v(code3)[last] gt 0.5)
+let code = code + 4*(v(code2)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + (v(code0)[last] gt 0.5)
+let swapped = v(swap)[last] gt 0.5
+echo "code = $&code"
+echo "swap_state = $&swapped"
+let vout = v(outp) - v(outn)
+let ivdda = -i(vvdda)
+let residual = v(xdut.xms.cmp) - v(xdut.xms.cmn) + v(xdut.t2p) - v(xdut.t2n)
+wrdata tran.txt vout v(done) ivdda v(preset) residual
+alterparam force=1
+alterparam codef=$&code
+reset
+save all
+ac dec 40 1k 100Meg
+let hmag = abs(v(outp) - v(outn))
+wrdata ac.txt hmag
+noise v(outp,outn) vdcp dec 20 1k 10Meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end

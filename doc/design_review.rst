@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, and their state is given as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A folded pair passes half the differential input to each squarer, so 16 uA a device gave gm_in of 20 uS and the search railed at code 63 with f3dB near 1.5 MHz.
+     - critical
+     - gm_in is the current into one gain-cell input per differential volt, and the tail is 32 uA.
+     - lpf f3db rows; ota bench prints K_T at typical.
+   * - 2
+     - An 80 kOhm divider left the 13.3 pF master plates 2.5% short of the target after a 0.75 us preset (4.4% at ss_hot).
+     - critical
+     - The divider is 96 units of about 219 Ohm, and the preset switches are 1 kOhm or less.
+     - lpf bench prints preset_residual_mv; f3db_corners.
+   * - 3
+     - With the low plate at 0.66 V and every overdrive 1.5 times higher at ss_hot, the master's NMOS legs left saturation and gm r_out fell to a few tens.
+     - critical
+     - V_target is 0.40 V (low plate at 0.70 V), and the NMOS sink and cascode run at low overdrive.
+     - ota bench prints gm_rout at 0.70 V; the crossing runs.
+   * - 4
+     - Master-to-slave gm matching gave about 1.7% sigma of cutoff spread against 1.2%.
+     - critical
+     - The calibrated core M takes the gm_B place after the search, and core B0 is powered down.
+     - cutoff_spread; lpf bench prints code and swap_state.
+   * - 5
+     - About 3.5 series nodes at 80 MHz each raised f3dB by 8 to 14% over corners.
+     - critical
+     - The excess phase of a core is held to 2.5 degrees at 2 MHz at ss_hot, and C_M absorbs the typical shift.
+     - ota bench prints gm_phase_deg; f3db_corners.
+   * - 6
+     - The spread budget added up to the limit and left out the divider ratio and the preset offset current.
+     - major
+     - The design target is 0.9% sigma; the step spans four units 6 um wide.
+     - cutoff_spread.
+   * - 7
+     - One CMFB design on 12, 6 and 13.3 pF gives node Y about 27 degrees when node X has 45.
+     - major
+     - Each instance's bias current, and so its correction gain, is scaled to its node, and the VCM tap is decoupled.
+     - cmfb_phase_margin at every corner.
+   * - 8
+     - The noise budget assumed F = 8 where the cell gives about 24, plus flicker noise.
+     - major
+     - The budget carries F = 24 and the flicker estimate; the gain cell runs at high overdrive.
+     - noise row.
+   * - 9
+     - The supply budget left out the DAC outputs, bias feeds and cascode branches.
+     - major
+     - Recounted at about 880 uA after calibration, with the bias feeds scaled.
+     - supply_current row.
+   * - 10
+     - gm_C's mirror gates carry 1 + 4n units, which put its pole near 44 MHz.
+     - minor
+     - gm_C's mirrors are sized for their own load.
+     - ota bench; f3db_corners.
+   * - 11
+     - Enabled at -40 C and warmed to 125 C with the code frozen, gm follows 1/R of the rppd reference (about 170 ppm/K), and the cutoff drifts by about 2.8% on top of the calibration error.
+     - major
+     - Not fixed yet. It needs a drift line in the budget, a row that calibrates at one temperature and supply end and measures at the other, and a compensated reference slope.
+     - signoff/pending (drift_after_calibration).
+   * - 12
+     - THD and the eight-code linearity are bound to the extracted core, but the schematic benches alone judge them.
+     - major
+     - The drawn core's configuration must run the filter with the extracted core in its gm places and hold THD and linearity there.
+     - signoff/pending (drawn core).
+   * - 13
+     - The master's CMFB injected its offset current on the plate side of the output chopper, so it integrated with one sign for all 16 periods (about 1.9% of gm for 50 nA).
+     - major
+     - The master's CMFB senses and drives the core's outputs, on the core side of the chopper, so its offset current is chopped with the core's.
+     - cutoff_spread; gc_master netlist.
+   * - 14
+     - A switched ADC sampling capacitor that is reset between samples acts as a damping conductance of about 0.25 pF times the sample rate, which lowers f3dB by about 7% at 16 MS/s.
+     - major
+     - Not fixed yet. The ADC interface (sample rate, track time, reset state) must be specified, and the cutoff checked with the switched load or the output buffered.
+     - signoff/pending (switched_adc_load).

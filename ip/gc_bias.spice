@@ -1,0 +1,55 @@
+* gc_bias constant-gm reference
+.subckt gc_bias VDDA VSS EN IB1 IB2 IB3 IB4 IY1 IY2 IY3 IY4 VCASN VCASP ICMX ICMY ICMM IREF
+
+* invert enable
+XMenable_p enable_n EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XMenable_n enable_n EN VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* beta multiplier, 4 uA a branch
+* The PMOS pair runs at the input pair's current density, so the cores' gm_in
+* follows 1/R.
+XMref_diode bias_p bias_p VDDA VDDA sg13_hv_pmos w=4u l=2u
+XMref_wide bias_n bias_p resistor_low resistor_low sg13_hv_pmos w=4u l=2u m=4 ; K = 4
+XRref VDDA resistor_low VDDA rppd w=1u l=50u b=3 ; 0.2 V at 4 uA
+XMref_sink bias_p bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+XMref_nmos bias_n bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+
+* start-up
+* The weak load pulls the start node up until the reference current flows,
+* and the sense device then holds it down.
+XMstart_load start enable_n VDDA VDDA sg13_hv_pmos w=0.5u l=30u
+XMstart_sense start bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+XMstart bias_p start VSS VSS sg13_hv_nmos w=1u l=1u
+XMstart_clamp start enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* clamp reference when disabled
+XMclamp_p bias_p EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XMclamp_n bias_n enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* cascode gate voltages, 2 uA each
+XMcasn_feed VCASN bias_p VDDA VDDA sg13_hv_pmos w=2u l=2u
+XMcasn_diode VCASN VCASN VSS VSS sg13_hv_nmos w=1u l=6u ; one sink plus one cascode overdrive above threshold
+XMcasp_sink VCASP bias_n VSS VSS sg13_hv_nmos w=2.2u l=4u
+XMcasp_diode VCASP VCASP VDDA VDDA sg13_hv_pmos w=1u l=8u ; 1.8 V below VDDA
+
+* core tail bias, 8 uA
+XMib1 IB1 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
+XMib2 IB2 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
+XMib3 IB3 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
+XMib4 IB4 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
+
+* squarer references, 6 uA
+XMiy1 IY1 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
+XMiy2 IY2 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
+XMiy3 IY3 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
+XMiy4 IY4 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
+
+* common-mode feedback bias, 4, 2 and 4 uA
+XMicmx ICMX bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+XMicmy ICMY bias_n VSS VSS sg13_hv_nmos w=2.2u l=4u
+XMicmm ICMM bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+
+* DAC reference, 4.8 uA
+XMiref IREF bias_p VDDA VDDA sg13_hv_pmos w=4.8u l=2u
+
+.ends gc_bias

@@ -1,0 +1,71 @@
+* gc_calsw calibration switches
+.subckt gc_calsw VDDA VSS PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN
+
+* control complements
+xmp1 preset_n PRESET VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmn1 preset_n PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp2 chop_n CHOP VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmn2 chop_n CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp3 swap_n SWAP VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmn3 swap_n SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp4 on_swap swap_n VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; drives four switch gates
+xmn4 on_swap swap_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives four switch gates
+
+* preset decode, PRESET and not SWAP
+xmp5 on_preset_a SWAP VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmp6 on_preset preset_n on_preset_a VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmn5 on_preset SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn6 on_preset preset_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+
+* step decode, straight and crossed
+xmp7 on_step_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp8 on_step_b PRESET on_step_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp9 on_step CHOP on_step_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmn7 on_step SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn8 on_step PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn9 on_step CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp10 on_cross_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp11 on_cross_b PRESET on_cross_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp12 on_cross chop_n on_cross_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmn10 on_cross SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn11 on_cross PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn12 on_cross chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+
+* output decode, break before make
+* The two output phases are cross-coupled NOR gates, so one phase must be off before the other turns on. An overlap would short the C_M plates in mid-integration.
+xmp13 out_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp14 out_b CHOP out_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp15 on_out on_out_x out_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmn13 on_out SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn14 on_out CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn15 on_out on_out_x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp16 out_x_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp17 out_x_b chop_n out_x_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmp18 on_out_x on_out out_x_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+xmn16 on_out_x SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn17 on_out_x chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn18 on_out_x on_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+
+* master inputs
+xms1 MIP on_swap XP VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, little capacitance on node X
+xms2 MIN on_swap XN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms1
+xms3 MIP on_preset VCM VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C
+xms4 MIN on_preset VCM VSS sg13_hv_nmos w=4u l=0.45u ; same as xms3
+xms5 MIP on_step T1P VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C
+xms6 MIN on_step T1N VSS sg13_hv_nmos w=4u l=0.45u ; same as xms5
+xms7 MIP on_cross T1N VSS sg13_hv_nmos w=4u l=0.45u ; same as xms5
+xms8 MIN on_cross T1P VSS sg13_hv_nmos w=4u l=0.45u ; same as xms5
+
+* master outputs
+xms9 MOP on_swap YP VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, little capacitance on node Y
+xms10 MON on_swap YN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms9
+xms11 MOP on_out CMP VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C
+xms12 MON on_out CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
+xms13 MOP on_out_x CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
+xms14 MON on_out_x CMP VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
+
+* capacitor preset
+xms15 CMP on_preset T2N VSS sg13_hv_nmos w=8u l=0.45u ; about 600 Ohm at ss, 125 C, 3.0 V, under the 1 kOhm limit
+xms16 CMN on_preset T2P VSS sg13_hv_nmos w=8u l=0.45u ; same as xms15
+
+.ends gc_calsw

@@ -1,0 +1,188 @@
+"""guaranteedcutoff measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file as float columns, with or without its line of names."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            first = handle.readline().split()
+        names = bool(first) and any(c.isalpha() and c not in "eE" for c in first[0])
+        data = np.loadtxt(path, ndmin=2, skiprows=1 if names else 0)
+    except (OSError, ValueError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] < columns:
+        raise MeasureError(f"{path}: expected {columns} columns and 2 rows or more, got {data.shape}")
+    if not np.all(np.isfinite(data[:, :columns])):
+        raise MeasureError(f"{path}: value that is not a number")
+    return data
+
+
+def _check_axis(x, name):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 2:
+        raise MeasureError(f"{name} needs two points or more")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name} holds a value that is not a number")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} must rise strictly")
+    return x
+
+
+def f3db(freq, magnitude):
+    """-3 dB frequency relative to the lowest-frequency gain, interpolated in log f and dB."""
+    freq = _check_axis(freq, "frequency")
+    magnitude = np.abs(np.asarray(magnitude, dtype=float))
+    if magnitude.shape != freq.shape or not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
+        raise MeasureError("magnitude does not match the frequency axis")
+    gain_db = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    below = np.nonzero(gain_db <= -3.0103)[0]
+    if below.size == 0:
+        raise MeasureError("the response never falls by 3 dB")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the response starts below its own reference")
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = gain_db[k - 1], gain_db[k]
+    return 10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0))
+
+
+def _window(time, value, start, stop):
+    time = _check_axis(time, "time")
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform does not match the time axis")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data {time[0]:g} to {time[-1]:g} s")
+    return time, value
+
+
+def thd_db(time, value, tone_hz, start, periods, harmonics=9):
+    """THD over whole periods of the tone, harmonics 2 to 'harmonics', in dB."""
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("THD needs a whole number of periods")
+    stop = start + periods / tone_hz
+    time, value = _window(time, value, start, stop)
+    points = 1024 * int(periods)
+    grid = start + np.arange(points) * (stop - start) / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, value))) / points
+    fundamental = spectrum[int(periods)]
+    if fundamental <= 0:
+        raise MeasureError("no tone in the waveform")
+    distortion = math.sqrt(sum(spectrum[h * int(periods)] ** 2 for h in range(2, harmonics + 1)))
+    return 20 * math.log10(max(distortion, 1e-15) / fundamental)
+
+
+def mean_over(time, value, start, stop):
+    """Time average between start and stop."""
+    time, value = _window(time, value, start, stop)
+    grid = np.linspace(start, stop, 4001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def settle_time(time, value, start, stop, tolerance=0.01, final_span=0.2e-6, hold=1e-6):
+    """Time after which the value stays within tolerance of its final value up to stop.
+
+    The final value is the average over the last final_span before stop, and the value
+    must have stayed inside for at least hold before stop.
+    """
+    time, value = _window(time, value, start, stop)
+    final = mean_over(time, value, stop - final_span, stop)
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative tolerance has no meaning")
+    inside = (time >= start) & (time <= stop)
+    outside = inside & (np.abs(value - final) > tolerance * abs(final))
+    if not np.any(outside):
+        return start
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 >= time.size or time[last + 1] > stop - hold:
+        raise MeasureError("the value has not settled before the end of the window")
+    return float(time[last + 1])
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """First time the value crosses level in the given direction, linearly interpolated."""
+    time = _check_axis(time, "time")
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape:
+        raise MeasureError("waveform does not match the time axis")
+    sign = 1 if rising else -1
+    above = sign * (value - level) > 0
+    for k in range(1, time.size):
+        if after is not None and time[k] < after:
+            continue
+        if above[k] and not above[k - 1]:
+            t0, t1, v0, v1 = time[k - 1], time[k], value[k - 1], value[k]
+            return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def integrated_noise(freq, density, f_low, f_high):
+    """RMS of a noise density (V/sqrt(Hz)) integrated from f_low to f_high."""
+    freq = _check_axis(freq, "frequency")
+    density = np.asarray(density, dtype=float)
+    if density.shape != freq.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("noise density does not match the frequency axis")
+    if f_low < freq[0] * (1 - 1e-9) or f_high > freq[-1] * (1 + 1e-9) or f_high <= f_low:
+        raise MeasureError("integration band lies outside the data")
+    logf = np.log(freq)
+    grid = np.linspace(math.log(f_low), math.log(f_high), 4001)
+    power = np.interp(grid, logf, density**2) * np.exp(grid)
+    return math.sqrt(float(np.trapezoid(power, grid)))
+
+
+def line_deviation_pct(codes, values):
+    """Worst deviation of values from their least-squares line, in percent of the line."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.size < 3:
+        raise MeasureError("a line fit needs three points or more")
+    if not np.all(np.isfinite(values)) or len(set(codes.tolist())) != codes.size:
+        raise MeasureError("line fit input is garbled")
+    slope, offset = np.polyfit(codes, values, 1)
+    fit = slope * codes + offset
+    if np.any(fit <= 0):
+        raise MeasureError("fitted line is not positive")
+    return float(np.max(np.abs(values - fit) / fit) * 100)
+
+
+def code_from_bits(levels, threshold):
+    """Code from bit levels, MSB first."""
+    code = 0
+    for level in levels:
+        if not math.isfinite(level):
+            raise MeasureError("bit level is not a number")
+        code = 2 * code + (1 if level > threshold else 0)
+    return code
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin of a loop gain T (complex), 180 + arg T at the first |T| = 1 crossing.
+
+    The phase is unwrapped from the lowest frequency, taken between -360 and 0 degrees there,
+    so a loop that starts with positive feedback gives a negative margin.
+    """
+    freq = _check_axis(freq, "frequency")
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != freq.shape or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain does not match the frequency axis")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain starts below one")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to one")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop_gain[: k + 1]))
+    phase -= 2 * math.pi * math.ceil(phase[0] / (2 * math.pi))
+    x0, x1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = (0 - x0) / (x1 - x0)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(180 + math.degrees(crossing_phase))
