@@ -1,6 +1,6 @@
 guaranteedcutoff common-mode loops of node X, node Y and the master, each broken at its CMFB's port
 
-* Each break holds DC through a large inductor, drives the CMFB's port with a common-mode test
+* Each break closes DC through a large inductor, drives the CMFB's port with a common-mode test
 * voltage through a large capacitor, and copies the current that the CMFB takes into its node with
 * a current-controlled source, so the node sees exactly what the CMFB would draw.
 
@@ -79,6 +79,16 @@ VTMP tmp 0 dc 0 ac 1
 VTMN tmn 0 dc 0 ac 1
 FMP nop 0 VTMP -1
 FMN non 0 VTMN -1
+
+* hold each node's operating point at 0.9 V through a large inductor, so the loop gain is taken
+* where the loop regulates whatever its sign
+VHOLD hold 0 0.9
+LHXP xp hold {lbreak}
+LHXN xn hold {lbreak}
+LHYP yp hold {lbreak}
+LHYN yn hold {lbreak}
+LHMP nop hold {lbreak}
+LHMN non hold {lbreak}
 
 .control
 set wr_singlescale

@@ -21,10 +21,11 @@ VEN en_s 0 pulse({force*vddd} {vddd} 0.5u 2n 2n 1 2)
 REN en_s en 100
 CEN en 0 10f
 
-* input: 100 mV differential DC during calibration, then a 150 mV peak tone at 100 kHz from 20 us
+* input: 100 mV differential DC during calibration, then a 150 mV peak tone at 100 kHz from 20 us;
+* AC and noise are taken about a zero differential input
 VCMI cmi 0 0.9
-VDCP dcp cmi pwl(0 0.05 20u 0.05 20.01u 0) ac 0.5
-VDCN dcn cmi pwl(0 -0.05 20u -0.05 20.01u 0) ac 0.5 180
+VDCP dcp cmi pwl(0 {0.05*(1 - force)} 20u {0.05*(1 - force)} 20.01u 0) ac 0.5
+VDCN dcn cmi pwl(0 {-0.05*(1 - force)} 20u {-0.05*(1 - force)} 20.01u 0) ac 0.5 180
 VTP tonep dcp sin(0 0.075 100k 20u)
 VTN tonen dcn sin(0 -0.075 100k 20u)
 RINP tonep inp 1k

@@ -26,7 +26,7 @@ def main():
 
     # calibration time
     t_done = gcmeas.crossing(time, done, vddd / 2, after=EN_RISE)
-    t_settled = gcmeas.settle_time(time, vout, t_done, TONE_START)
+    t_settled = gcmeas.settle_time(time, vout, t_done, TONE_START - 0.1e-6)
     print(f"t_done_us = {(t_done - EN_RISE) * 1e6:.4f}")
     print(f"t_ready_us = {(max(t_done, t_settled) - EN_RISE) * 1e6:.4f}")
 

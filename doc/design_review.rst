@@ -65,7 +65,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 11
      - Enabled at -40 C and warmed to 125 C with the code frozen, gm follows 1/R of the rppd reference (about 170 ppm/K), and the cutoff drifts by about 2.8% on top of the calibration error.
      - major
-     - Not fixed yet. It needs a drift line in the budget, a row that calibrates at one temperature and supply end and measures at the other, and a compensated reference slope.
+     - Not fixed yet. A run at a frozen code showed the case and worse: f3dB falls by about 13% from -40 to 125 C (tt process, code 30, tuning deck), because gm of the cell does not follow 1/R of the reference. It needs a drift line in the budget, a row that calibrates at one temperature and supply end and measures at the other, and a compensated temperature slope in the bias.
      - signoff/pending (drift_after_calibration).
    * - 12
      - THD and the eight-code linearity are bound to the extracted core, but the schematic benches alone judge them.
@@ -80,5 +80,5 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 14
      - A switched ADC sampling capacitor that is reset between samples acts as a damping conductance of about 0.25 pF times the sample rate, which lowers f3dB by about 7% at 16 MS/s.
      - major
-     - Not fixed yet. The ADC interface (sample rate, track time, reset state) must be specified, and the cutoff checked with the switched load or the output buffered.
+     - Not fixed yet. A run with 125 kOhm from each output to the common mode (0.5 pF reset at 16 MS/s) lowered f3dB by 7% (tt, code 30, tuning deck). The ADC interface (sample rate, track time, reset state) must be specified, and the cutoff checked with the switched load or the output buffered.
      - signoff/pending (switched_adc_load).

@@ -1,0 +1,128 @@
+"""The bench post scripts on synthetic runs with known figures"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+
+def run_post(script, folder, vddd="1.2"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDDD=vddd)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                            capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return result.returncode, figures
+
+
+def butterworth(freq, cutoff):
+    s = 1j * freq / cutoff
+    return np.abs(1 / (s * s + math.sqrt(2) * s + 1))
+
+
+def write_lpf_run(folder, sign=1.0):
+    time = np.linspace(0, 32e-6, 6401)
+    vout = np.where(time < 14e-6, 0.0, 0.1 * (1 - np.exp(-(time - 14e-6) / 0.2e-6)))
+    phase = 2 * math.pi * 1e5 * (time - 20e-6)
+    tone = 0.15 * np.sin(phase) + 0.0015 * np.sin(3 * phase)
+    vout = sign * np.where(time < 20e-6, vout, tone)
+    done = np.where(time < 14e-6, 0.0, 1.2)
+    ivdda = np.full_like(time, 0.8e-3)
+    preset = np.where((time > 10e-6) & (time < 12e-6), 1.2, 0.0)
+    residual = np.where(time < 12e-6, 0.5e-3, 0.3)
+    np.savetxt(folder / "tran.txt", np.column_stack([time, vout, done, ivdda, preset, residual]))
+    freq = np.logspace(3, 8, 201)
+    np.savetxt(folder / "ac.txt", np.column_stack([freq, butterworth(freq, 2e6)]))
+    freq = np.logspace(3, 7, 81)
+    np.savetxt(folder / "noise.txt", np.column_stack([freq, np.full_like(freq, 50e-9)]))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_lpf_post_known(tmp_path, sign):
+    write_lpf_run(tmp_path, sign)
+    code, figures = run_post("lpf_post.py", tmp_path)
+    assert code == 0
+    assert figures["f3db_mhz"] == pytest.approx(2.0, rel=3e-3)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.2)
+    assert figures["idd_ma"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["noise_uvrms"] == pytest.approx(50e-3 * math.sqrt(1e7 - 1e3), rel=2e-3)
+    assert figures["t_done_us"] == pytest.approx(13.5, abs=0.01)
+    assert figures["t_ready_us"] == pytest.approx(13.5 + 0.2 * math.log(100), abs=0.02)
+    assert figures["preset_residual_mv"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_lpf_post_missing_and_garbled(tmp_path):
+    write_lpf_run(tmp_path)
+    (tmp_path / "noise.txt").unlink()
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
+    shutil.copy(CASES / "garbled_table.txt", tmp_path / "noise.txt")
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
+
+
+def test_lpf_post_never_done(tmp_path):
+    write_lpf_run(tmp_path)
+    tran = np.loadtxt(tmp_path / "tran.txt")
+    tran[:, 2] = 0.0
+    np.savetxt(tmp_path / "tran.txt", tran)
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
+
+
+def write_loop(folder, name, crossover, extra_pole):
+    freq = np.logspace(3, 9, 241)
+    s = 2j * math.pi * freq
+    gain = (2 * math.pi * crossover / s) / (1 + s / (2 * math.pi * extra_pole))
+    np.savetxt(folder / f"loop_{name}.txt", np.column_stack([freq, gain.real, gain.imag]))
+
+
+@pytest.mark.parametrize("worst", ["x", "y", "m"])
+def test_cmfb_post_picks_worst(tmp_path, worst):
+    for loop in ("x", "y", "m"):
+        write_loop(tmp_path, loop, 1e6, 1e6 if loop == worst else 100e6)
+    code, figures = run_post("cmfb_post.py", tmp_path)
+    assert code == 0
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(0.786)), abs=1.5)
+    assert figures[f"pm_{worst}_deg"] == figures["phase_margin_deg"]
+
+
+def test_cmfb_post_garbled(tmp_path):
+    for loop in ("x", "y"):
+        write_loop(tmp_path, loop, 1e6, 100e6)
+    assert run_post("cmfb_post.py", tmp_path)[0] == 1
+    shutil.copy(CASES / "nan_loop.txt", tmp_path / "loop_m.txt")
+    assert run_post("cmfb_post.py", tmp_path)[0] == 1
+
+
+def write_tuning(folder, bend_code=None):
+    freq = np.logspace(5, 8, 121)
+    for code in (0, 9, 18, 27, 36, 45, 54, 63):
+        cutoff = 1e6 + 0.04e6 * code
+        if code == bend_code:
+            cutoff *= 1.08
+        np.savetxt(folder / f"ac_{code}", np.column_stack([freq, butterworth(freq, cutoff)]))
+
+
+def test_tuning_post_known(tmp_path):
+    write_tuning(tmp_path)
+    code, figures = run_post("tuning_post.py", tmp_path)
+    assert code == 0
+    assert figures["linearity_pct"] < 0.3
+    assert figures["f3db_code63_mhz"] == pytest.approx(3.52, rel=3e-3)
+    write_tuning(tmp_path, bend_code=36)
+    assert run_post("tuning_post.py", tmp_path)[1]["linearity_pct"] > 5
+
+
+def test_tuning_post_missing(tmp_path):
+    write_tuning(tmp_path)
+    (tmp_path / "ac_45").unlink()
+    assert run_post("tuning_post.py", tmp_path)[0] == 1
