@@ -38,11 +38,11 @@ XMib2 IB2 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 XMib3 IB3 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 XMib4 IB4 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 
-* squarer references, 6 uA
-XMiy1 IY1 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
-XMiy2 IY2 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
-XMiy3 IY3 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
-XMiy4 IY4 bias_p VDDA VDDA sg13_hv_pmos w=6u l=2u
+* squarer references, 9 uA
+XMiy1 IY1 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
+XMiy2 IY2 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
+XMiy3 IY3 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
+XMiy4 IY4 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
 
 * common-mode feedback bias, 4, 2 and 4 uA
 XMicmx ICMX bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u

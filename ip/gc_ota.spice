@@ -24,63 +24,65 @@ XMclamp_gn2 GN2 enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMbias bias_p bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u ; 8 uA, long for tail matching
 XMtail tail bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u m=8 ; 64 uA
 XMfold_feed fold_gate bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u ; 8 uA
-XMfold_diode fold_gate fold_gate VSS VSS sg13_hv_nmos w=4u l=4u ; 0.4 V overdrive keeps its noise near the pair's
-XMfold1 cell1 fold_gate VSS VSS sg13_hv_nmos w=4u l=4u m=4 ; 32 uA
-XMfold2 cell2 fold_gate VSS VSS sg13_hv_nmos w=4u l=4u m=4
+XMfold_diode fold_gate fold_gate VSS VSS sg13_hv_nmos w=2u l=2u ; 0.4 V overdrive keeps its noise near the pair's
+XMfold1 cell1 fold_gate VSS VSS sg13_hv_nmos w=2u l=2u m=4 ; 32 uA, narrow drains for the cell node pole
+XMfold2 cell2 fold_gate VSS VSS sg13_hv_nmos w=2u l=2u m=4
 
 * input pair
 XMin1 cell1 INN tail tail sg13_hv_pmos w=8u l=1u m=2 ; 0.33 V overdrive at 32 uA, same density as the reference
 XMin2 cell2 INP tail tail sg13_hv_pmos w=8u l=1u m=2
 
 * I_X mirror
-XMix ix_gate ix_gate VDDA VDDA sg13_hv_pmos w=6.5u l=3u ; 0.5 V overdrive holds the pin 1 V off both rails
-XMix1 cell1 ix_gate VDDA VDDA sg13_hv_pmos w=6.5u l=3u
-XMix2 cell2 ix_gate VDDA VDDA sg13_hv_pmos w=6.5u l=3u
+XMix ix_gate ix_gate VDDA VDDA sg13_hv_pmos w=6.5u l=3u ng=2 ; 0.5 V overdrive holds the pin 1 V off both rails
+XMix1 cell1 ix_gate VDDA VDDA sg13_hv_pmos w=9.75u l=3u ng=3 ; 1.5 I_X keeps the signal within the squarer's range at n = 1
+XMix2 cell2 ix_gate VDDA VDDA sg13_hv_pmos w=9.75u l=3u ng=3
 
 * reference for the squarers
-XMref_top vref vref vref_mid VSS sg13_hv_nmos w=2u l=1.5u ; sized like the squarer devices
-XMref_bottom vref_mid vref_mid VSS VSS sg13_hv_nmos w=2u l=1.5u
+XMref_top vref vref vref_mid VSS sg13_hv_nmos w=3u l=1.5u ; sized like the squarer devices
+XMref_bottom vref_mid vref_mid VSS VSS sg13_hv_nmos w=3u l=1.5u
 
 * squarer on side 1
-XMsquare_a1 cell1 cell1 VSS VSS sg13_hv_nmos w=2u l=1.5u ; short for the node pole, keeps V_REF near 2 V
-XMsquare_b1 GP1 vref cell1 VSS sg13_hv_nmos w=2u l=1.5u
-XMsquare_c1 GP1 cell1 VSS VSS sg13_hv_nmos w=2u l=1.5u
+XMsquare_a1 cell1 cell1 VSS VSS sg13_hv_nmos w=3u l=1.5u ; short for the node pole, keeps V_REF near 2 V
+XMsquare_b1 GP1 vref cell1 VSS sg13_hv_nmos w=3u l=1.5u
+XMsquare_c1 GP1 cell1 VSS VSS sg13_hv_nmos w=3u l=1.5u
 
 * squarer on side 2
-XMsquare_a2 cell2 cell2 VSS VSS sg13_hv_nmos w=2u l=1.5u
-XMsquare_b2 GP2 vref cell2 VSS sg13_hv_nmos w=2u l=1.5u
-XMsquare_c2 GP2 cell2 VSS VSS sg13_hv_nmos w=2u l=1.5u
+XMsquare_a2 cell2 cell2 VSS VSS sg13_hv_nmos w=3u l=1.5u
+XMsquare_b2 GP2 vref cell2 VSS sg13_hv_nmos w=3u l=1.5u
+XMsquare_c2 GP2 cell2 VSS VSS sg13_hv_nmos w=3u l=1.5u
 
 * I1 and I2 diodes
 * The diode gate is taken at the cascode drain, so the mirror device sees the
 * same drain voltage as its copies in the output legs.
-XMp1_diode p1_drain GP1 VDDA VDDA sg13_hv_pmos w=2u l=0.8u ; 0.6 V overdrive at 13 uA for low noise
-XMp1_cascode GP1 VCASP p1_drain VDDA sg13_hv_pmos w=18u l=1.5u
-XMp2_diode p2_drain GP2 VDDA VDDA sg13_hv_pmos w=2u l=0.8u
-XMp2_cascode GP2 VCASP p2_drain VDDA sg13_hv_pmos w=18u l=1.5u
+XMp1_diode p1_drain GP1 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u ; 0.6 V overdrive at 20 uA, 4.6 um2 against flicker noise
+XMp1_cascode GP1 VCASP p1_drain VDDA sg13_hv_pmos w=18u l=1u
+XMp2_diode p2_drain GP2 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u
+XMp2_cascode GP2 VCASP p2_drain VDDA sg13_hv_pmos w=18u l=1u
 
 * PMOS output legs, n = 1
-XMp1_out p1_out_drain GP1 VDDA VDDA sg13_hv_pmos w=2u l=0.8u
-XMp1_out_cascode OUTP VCASP p1_out_drain VDDA sg13_hv_pmos w=18u l=1.5u
-XMp2_out p2_out_drain GP2 VDDA VDDA sg13_hv_pmos w=2u l=0.8u
-XMp2_out_cascode OUTN VCASP p2_out_drain VDDA sg13_hv_pmos w=18u l=1.5u
+* The gain is taken in the wide input pair rather than in the mirrors, so the
+* squarer and I1 diode noise reach the outputs without a mirror gain.
+XMp1_out p1_out_drain GP1 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u
+XMp1_out_cascode OUTP VCASP p1_out_drain VDDA sg13_hv_pmos w=18u l=1u
+XMp2_out p2_out_drain GP2 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u
+XMp2_out_cascode OUTN VCASP p2_out_drain VDDA sg13_hv_pmos w=18u l=1u
 
 * feeds of the NMOS diodes, n = 1
-XMp1_feed p1_feed_drain GP1 VDDA VDDA sg13_hv_pmos w=2u l=0.8u
-XMp1_feed_cascode GN1 VCASP p1_feed_drain VDDA sg13_hv_pmos w=18u l=1.5u
-XMp2_feed p2_feed_drain GP2 VDDA VDDA sg13_hv_pmos w=2u l=0.8u
-XMp2_feed_cascode GN2 VCASP p2_feed_drain VDDA sg13_hv_pmos w=18u l=1.5u
+XMp1_feed p1_feed_drain GP1 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u
+XMp1_feed_cascode GN1 VCASP p1_feed_drain VDDA sg13_hv_pmos w=18u l=1u
+XMp2_feed p2_feed_drain GP2 VDDA VDDA sg13_hv_pmos w=4.2u l=1.1u
+XMp2_feed_cascode GN2 VCASP p2_feed_drain VDDA sg13_hv_pmos w=18u l=1u
 
 * NMOS diodes carrying n I1 and n I2
-XMn1_cascode GN1 VCASN n1_drain VSS sg13_hv_nmos w=30u l=1u ; low overdrive for gm r_out at 0.7 V
-XMn1_diode n1_drain GN1 VSS VSS sg13_hv_nmos w=13.5u l=1.5u ; 0.2 V overdrive, output reaches 0.7 V
-XMn2_cascode GN2 VCASN n2_drain VSS sg13_hv_nmos w=30u l=1u
-XMn2_diode n2_drain GN2 VSS VSS sg13_hv_nmos w=13.5u l=1.5u
+XMn1_cascode GN1 VCASN n1_drain VSS sg13_hv_nmos w=67.5u l=1.5u ; low overdrive and long for gm r_out at 0.7 V
+XMn1_diode n1_drain GN1 VSS VSS sg13_hv_nmos w=20u l=1.5u ; 0.2 V overdrive, output reaches 0.7 V
+XMn2_cascode GN2 VCASN n2_drain VSS sg13_hv_nmos w=67.5u l=1.5u
+XMn2_diode n2_drain GN2 VSS VSS sg13_hv_nmos w=20u l=1.5u
 
 * NMOS output legs
-XMn1_out_cascode OUTN VCASN n1_out_drain VSS sg13_hv_nmos w=30u l=1u
-XMn1_out n1_out_drain GN1 VSS VSS sg13_hv_nmos w=13.5u l=1.5u
-XMn2_out_cascode OUTP VCASN n2_out_drain VSS sg13_hv_nmos w=30u l=1u
-XMn2_out n2_out_drain GN2 VSS VSS sg13_hv_nmos w=13.5u l=1.5u
+XMn1_out_cascode OUTN VCASN n1_out_drain VSS sg13_hv_nmos w=67.5u l=1.5u
+XMn1_out n1_out_drain GN1 VSS VSS sg13_hv_nmos w=20u l=1.5u
+XMn2_out_cascode OUTP VCASN n2_out_drain VSS sg13_hv_nmos w=67.5u l=1.5u
+XMn2_out n2_out_drain GN2 VSS VSS sg13_hv_nmos w=20u l=1.5u
 
 .ends gc_ota
