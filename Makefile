@@ -12,7 +12,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 COSIM := build/cosim/gc_cal_cosim.so
 RTL := rtl/gc_cal.sv rtl/gc_cal_cosim.sv
 
-.PHONY: all venv cosim typical corners test unit signoff layout extract model tuning clean
+.PHONY: all venv cosim typical corners plots test unit signoff layout extract model tuning clean
 
 all: venv cosim
 
@@ -26,11 +26,11 @@ $(VENV)/.done: requirements.txt
 cosim: $(COSIM)
 
 # build the logic for d_cosim with Verilator
+# vlnggen names its library after a .v argument only, so the .sv sources give ".so"
 $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -- vlnggen $(addprefix ../../,$(RTL)) --top-module gc_cal_cosim > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
-	# vlnggen names its output after a .v argument only, so a .sv source gives ".so"
 	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 typical: all
@@ -39,6 +39,10 @@ typical: all
 corners: all
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
 	signoff sim signoff/lpf.toml lpf --corner tt --samples 2
+
+plots: venv
+	signoff sim signoff/lpf.toml tuning --corner tt --samples 0
+	$(PYTHON) tools/plot_datasheet.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

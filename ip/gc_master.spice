@@ -12,9 +12,9 @@ XSW VDDA VSS PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN 
 * common mode on the core side of the output chopper, so its offset current is chopped too
 XCM VDDA VSS CALON MOP MON VCM ICM gc_cmfb
 
-* C_M, 6.66 pF differential as 13.3 pF a side
-XCMP CMP VSS cap_cmim w=93u l=93u
-XCMN CMN VSS cap_cmim w=93u l=93u
+* C_M, 12.3 pF a side: the plan's 13.3 pF less 6% to absorb the typical shift of the filter against the master
+XCMP CMP VSS cap_cmim w=90.5u l=90.5u
+XCMN CMN VSS cap_cmim w=90.5u l=90.5u
 
 * sign of CMP - CMN at the end of the integration
 XCP VDDA VSS CALON STROBE CMP CMN CMPOUT gc_comp
