@@ -7,10 +7,11 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 .param force=0 codef=0
 .param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
 
-* supplies and reference
-VVDDA vdda 0 {vdd}
-VVDDD vddd 0 {vddd}
-VVREF vref_s 0 1.2
+* supplies and reference, ramped from zero in 0.2 us so the transient starts from a plain
+* operating point; AC and noise see them settled
+VVDDA vdda 0 pwl(0 {force*vdd} 0.2u {vdd})
+VVDDD vddd 0 pwl(0 {force*vddd} 0.2u {vddd})
+VVREF vref_s 0 pwl(0 {force*1.2} 0.2u 1.2)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -104,5 +105,25 @@ wrdata ac.txt hmag
 noise v(outp,outn) vdcp dec 20 1k 10Meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
+
+* the found code held at the far ends of temperature and supply
+option temp=-40
+alter vvdda dc=3.0
+ac dec 40 100k 100Meg
+let hmag = abs(v(outp) - v(outn))
+wrdata drift_cold_low.txt hmag
+alter vvdda dc=3.6
+ac dec 40 100k 100Meg
+let hmag = abs(v(outp) - v(outn))
+wrdata drift_cold_high.txt hmag
+option temp=125
+alter vvdda dc=3.0
+ac dec 40 100k 100Meg
+let hmag = abs(v(outp) - v(outn))
+wrdata drift_hot_low.txt hmag
+alter vvdda dc=3.6
+ac dec 40 100k 100Meg
+let hmag = abs(v(outp) - v(outn))
+wrdata drift_hot_high.txt hmag
 .endc
 .end

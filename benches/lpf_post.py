@@ -13,6 +13,7 @@ TONE_START = 20e-6
 THD_START = 22e-6
 TONE_HZ = 100e3
 VDDD_DEFAULT = 1.2
+DRIFT_ENDS = ("cold_low", "cold_high", "hot_low", "hot_high")
 
 
 def main():
@@ -54,6 +55,15 @@ def main():
     print(f"f3db_mhz = {gcmeas.f3db(ac[:, 0], ac[:, 1]) / 1e6:.5f}")
     noise = gcmeas.read_table(folder / "noise.txt", 2)
     print(f"noise_uvrms = {gcmeas.integrated_noise(noise[:, 0], noise[:, 1], 1e3, 10e6) * 1e6:.3f}")
+
+    # the found code at the far ends of temperature and supply
+    drift = []
+    for end in DRIFT_ENDS:
+        ac = gcmeas.read_table(folder / f"drift_{end}.txt", 2)
+        drift.append(gcmeas.f3db(ac[:, 0], ac[:, 1]) / 1e6)
+        print(f"f3db_{end}_mhz = {drift[-1]:.5f}")
+    print(f"f3db_drift_min_mhz = {min(drift):.5f}")
+    print(f"f3db_drift_max_mhz = {max(drift):.5f}")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,13 @@ XMenable_n enable_n EN VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * beta multiplier, 4 uA a branch
 * The PMOS pair runs at the input pair's current density, so the cores' gm_in
-* follows 1/R.
-XMref_diode bias_p bias_p VDDA VDDA sg13_hv_pmos w=4u l=2u
-XMref_wide bias_n bias_p resistor_low resistor_low sg13_hv_pmos w=4u l=2u m=4 ; K = 4
+* follows 1/R. The loop devices are long so that its current moves little
+* with VDDA and gm_in stays within 1% of 1/R from -40 to 125 C.
+XMref_diode bias_p bias_p VDDA VDDA sg13_hv_pmos w=8u l=4u
+XMref_wide bias_n bias_p resistor_low resistor_low sg13_hv_pmos w=8u l=4u m=4 ; K = 4
 XRref VDDA resistor_low VDDA rppd w=1u l=50u b=3 ; 0.2 V at 4 uA
-XMref_sink bias_p bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
-XMref_nmos bias_n bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
+XMref_sink bias_p bias_n VSS VSS sg13_hv_nmos w=8.8u l=8u ; long against VDDA, 12u would slow the start-up past 1.3 us
+XMref_nmos bias_n bias_n VSS VSS sg13_hv_nmos w=8.8u l=8u
 
 * start-up
 * The weak load pulls the start node up until the reference current flows,
@@ -27,29 +28,32 @@ XMclamp_p bias_p EN VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 XMclamp_n bias_n enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * cascode gate voltages, 2 uA each
-XMcasn_feed VCASN bias_p VDDA VDDA sg13_hv_pmos w=2u l=2u
+XMcasn_feed VCASN bias_p VDDA VDDA sg13_hv_pmos w=4u l=4u
 XMcasn_diode VCASN VCASN VSS VSS sg13_hv_nmos w=1u l=6u ; one sink plus one cascode overdrive above threshold
 XMcasp_sink VCASP bias_n VSS VSS sg13_hv_nmos w=2.2u l=4u
 XMcasp_diode VCASP VCASP VDDA VDDA sg13_hv_pmos w=1u l=8u ; 1.8 V below VDDA
 
-* core tail bias, 8 uA
+* core tail bias, 7.7 uA
+* Keep these at L = 4u against the 8u diode. Their drain conductance lets
+* gm_in rise about 1% from 3.0 to 3.6 V, which cancels the fall of the
+* squarer gain over the same range.
 XMib1 IB1 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 XMib2 IB2 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 XMib3 IB3 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 XMib4 IB4 bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u m=2
 
-* squarer references, 9 uA
-XMiy1 IY1 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
-XMiy2 IY2 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
-XMiy3 IY3 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
-XMiy4 IY4 bias_p VDDA VDDA sg13_hv_pmos w=9u l=2u
+* squarer references, 11.5 uA
+XMiy1 IY1 bias_p VDDA VDDA sg13_hv_pmos w=23.4u l=4u ; same L as IREF, so I_X / I_Y holds over VDDA
+XMiy2 IY2 bias_p VDDA VDDA sg13_hv_pmos w=23.4u l=4u
+XMiy3 IY3 bias_p VDDA VDDA sg13_hv_pmos w=23.4u l=4u
+XMiy4 IY4 bias_p VDDA VDDA sg13_hv_pmos w=23.4u l=4u
 
-* common-mode feedback bias, 4, 2 and 4 uA
+* common-mode feedback bias, 3.8, 1.9 and 3.8 uA
 XMicmx ICMX bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
 XMicmy ICMY bias_n VSS VSS sg13_hv_nmos w=2.2u l=4u
 XMicmm ICMM bias_n VSS VSS sg13_hv_nmos w=4.4u l=4u
 
-* DAC reference, 4.8 uA
-XMiref IREF bias_p VDDA VDDA sg13_hv_pmos w=4.8u l=2u
+* DAC reference, 3.9 uA
+XMiref IREF bias_p VDDA VDDA sg13_hv_pmos w=7.9u l=4u ; centres the calibrated codes, 12 at ff_cold to 45 at ss_hot
 
 .ends gc_bias

@@ -12,6 +12,12 @@ xmp0 tail go_n VDDA VDDA sg13_hv_pmos w=3u l=1u ; modest current keeps the pair 
 xmp1 xp INP tail tail sg13_hv_pmos w=96u l=0.75u ng=16 ; 72 um2 each, near weak inversion for gain before the latch
 xmp2 xn INN tail tail sg13_hv_pmos w=96u l=0.75u ng=16 ; same as xmp1
 
+* hold the tail at VSS while disabled
+* A floating tail left the whole circuit's operating point without a solution at ss, -40 C.
+xmen_p en_n EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmen_n en_n EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmtail_clamp tail en_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; off in operation, its leakage is below the tail's
+
 * regenerative latch
 xmp3 outp outn xp VDDA sg13_hv_pmos w=12u l=1u ng=2 ; 12 um2, its offset is divided by the pair gain
 xmp4 outn outp xn VDDA sg13_hv_pmos w=12u l=1u ng=2 ; same as xmp3

@@ -38,18 +38,25 @@ XMix1 cell1 ix_gate VDDA VDDA sg13_hv_pmos w=9.75u l=3u ng=3 ; 1.5 I_X keeps the
 XMix2 cell2 ix_gate VDDA VDDA sg13_hv_pmos w=9.75u l=3u ng=3
 
 * reference for the squarers
-XMref_top vref vref vref_mid VSS sg13_hv_nmos w=3u l=1.5u ; sized like the squarer devices
-XMref_bottom vref_mid vref_mid VSS VSS sg13_hv_nmos w=3u l=1.5u
+XMref_top vref vref vref_mid VSS sg13_hv_nmos w=2.6u l=1.5u ; sized like squarer devices a and c
+XMref_bottom vref_mid vref_mid VSS VSS sg13_hv_nmos w=2.6u l=1.5u
 
 * squarer on side 1
-XMsquare_a1 cell1 cell1 VSS VSS sg13_hv_nmos w=3u l=1.5u ; short for the node pole, keeps V_REF near 2 V
-XMsquare_b1 GP1 vref cell1 VSS sg13_hv_nmos w=3u l=1.5u
-XMsquare_c1 GP1 cell1 VSS VSS sg13_hv_nmos w=3u l=1.5u
+* Device b sits on the cell node, so its body effect shifts the square law
+* by an offset that grows with temperature. Its narrower width cancels that
+* offset and sets the temperature slope of gm: 0.04 um of W_b tilts gm by
+* about 0.8% over -40 to 125 C. The cascode k holds the drain of c near the
+* cell node, so c copies a at any VDDA.
+XMsquare_a1 cell1 cell1 VSS VSS sg13_hv_nmos w=2.6u l=1.5u ; short for the node pole, keeps V_REF near 2.2 V
+XMsquare_b1 GP1 vref cell1 VSS sg13_hv_nmos w=1.41u l=1.5u ; 0.54 of a, gm within 2.5% from -40 to 125 C
+XMsquare_c1 square_drain1 cell1 VSS VSS sg13_hv_nmos w=2.6u l=1.5u
+XMsquare_k1 GP1 vref square_drain1 VSS sg13_hv_nmos w=2.6u l=0.5u ; short, keeps its pole far above 2 MHz
 
 * squarer on side 2
-XMsquare_a2 cell2 cell2 VSS VSS sg13_hv_nmos w=3u l=1.5u
-XMsquare_b2 GP2 vref cell2 VSS sg13_hv_nmos w=3u l=1.5u
-XMsquare_c2 GP2 cell2 VSS VSS sg13_hv_nmos w=3u l=1.5u
+XMsquare_a2 cell2 cell2 VSS VSS sg13_hv_nmos w=2.6u l=1.5u
+XMsquare_b2 GP2 vref cell2 VSS sg13_hv_nmos w=1.41u l=1.5u
+XMsquare_c2 square_drain2 cell2 VSS VSS sg13_hv_nmos w=2.6u l=1.5u
+XMsquare_k2 GP2 vref square_drain2 VSS sg13_hv_nmos w=2.6u l=0.5u
 
 * I1 and I2 diodes
 * The diode gate is taken at the cascode drain, so the mirror device sees the

@@ -31,6 +31,9 @@ def butterworth(freq, cutoff):
     return np.abs(1 / (s * s + math.sqrt(2) * s + 1))
 
 
+DRIFT = {"cold_low": 2.2e6, "cold_high": 2.1e6, "hot_low": 1.8e6, "hot_high": 1.9e6}
+
+
 def write_lpf_run(folder, sign=1.0):
     time = np.linspace(0, 32e-6, 6401)
     vout = np.where(time < 14e-6, 0.0, 0.1 * (1 - np.exp(-(time - 14e-6) / 0.2e-6)))
@@ -46,6 +49,9 @@ def write_lpf_run(folder, sign=1.0):
     np.savetxt(folder / "ac.txt", np.column_stack([freq, butterworth(freq, 2e6)]))
     freq = np.logspace(3, 7, 81)
     np.savetxt(folder / "noise.txt", np.column_stack([freq, np.full_like(freq, 50e-9)]))
+    freq = np.logspace(5, 8, 121)
+    for end, cutoff in DRIFT.items():
+        np.savetxt(folder / f"drift_{end}.txt", np.column_stack([freq, butterworth(freq, cutoff)]))
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -60,6 +66,18 @@ def test_lpf_post_known(tmp_path, sign):
     assert figures["t_done_us"] == pytest.approx(13.5, abs=0.01)
     assert figures["t_ready_us"] == pytest.approx(13.5 + 0.2 * math.log(100), abs=0.02)
     assert figures["preset_residual_mv"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["f3db_drift_min_mhz"] == pytest.approx(1.8, rel=3e-3)
+    assert figures["f3db_drift_max_mhz"] == pytest.approx(2.2, rel=3e-3)
+
+
+def test_lpf_post_drift_worst_either_order(tmp_path):
+    write_lpf_run(tmp_path)
+    freq = np.logspace(5, 8, 121)
+    np.savetxt(tmp_path / "drift_cold_low.txt", np.column_stack([freq, butterworth(freq, 1.7e6)]))
+    np.savetxt(tmp_path / "drift_hot_high.txt", np.column_stack([freq, butterworth(freq, 2.3e6)]))
+    figures = run_post("lpf_post.py", tmp_path)[1]
+    assert figures["f3db_drift_min_mhz"] == pytest.approx(1.7, rel=3e-3)
+    assert figures["f3db_drift_max_mhz"] == pytest.approx(2.3, rel=3e-3)
 
 
 def test_lpf_post_missing_and_garbled(tmp_path):

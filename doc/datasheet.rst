@@ -1,0 +1,78 @@
+guaranteedcutoff datasheet
+==========================
+
+guaranteedcutoff is a second-order Butterworth low-pass filter for the input of an ADC. Its -3 dB frequency is trimmed to 2.0 MHz by a start-up calibration that runs once after enable and then stops its clock. The filter is fully differential, with its inputs and outputs at a 0.9 V common mode, and it drives the ADC's 0.5 pF sampling capacitors directly.
+
+Every figure below comes from a simulation of the schematic (no layout has been drawn yet) with the IHP SG13G2 models, and names the run that made it.
+
+Operation
+---------
+
+You drive EN high with CLK running and VREF present. The logic synchronises EN, waits 2 us for the bias and the common-mode loops to settle, and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises about 13.4 us after EN, and the filter output is settled within 1% by about 13.7 us. CODE holds the result. A new calibration runs only after EN has been low.
+
+During the search the filter already passes signal through its own second transconductor. When the search ends, the calibrated master transconductor replaces it, so the filter's cutoff no longer depends on how well two cores match.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 3.3 V analog supply (3.0 to 3.6 V)
+   * - VDDD
+     - supply
+     - 1.2 V logic supply (1.08 to 1.32 V)
+   * - VSS
+     - supply
+     - ground
+   * - VREF
+     - input
+     - 1.2 V reference, loaded by the 21 kOhm divider (57 uA)
+   * - CLK
+     - input
+     - 16 MHz clock, VDDD levels
+   * - EN
+     - input
+     - enable, VDDD levels; high starts a calibration
+   * - INP, INN
+     - input
+     - differential input, common mode 0.9 V
+   * - OUTP, OUTN
+     - output
+     - filtered output, common mode 0.9 V, 0.5 pF load each
+   * - VCM
+     - output
+     - 0.9 V common-mode reference for the driving stage (divider tap, decoupled by 20 pF)
+   * - DONE, CODE[5:0]
+     - output
+     - calibration finished, and the code it found, VDDD levels
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Curves
+------
+
+The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic.
+
+.. image:: img/response_tt.png
+
+.. image:: img/calibration_tt.png
+
+.. image:: img/tuning_tt.png
+
+.. image:: img/noise_tt.png
+
+Limitations
+-----------
+
+The items below are not met or not built yet, and stand in ``signoff/pending``.
+
+LIMITATIONS
