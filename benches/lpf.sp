@@ -7,11 +7,10 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 .param force=0 codef=0
 .param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
 
-* supplies and reference, ramped from zero in 0.2 us so the transient starts from a plain
-* operating point; AC and noise see them settled
-VVDDA vdda 0 pwl(0 {force*vdd} 0.2u {vdd})
-VVDDD vddd 0 pwl(0 {force*vddd} 0.2u {vddd})
-VVREF vref_s 0 pwl(0 {force*1.2} 0.2u 1.2)
+* supplies and reference
+VVDDA vdda 0 {vdd}
+VVDDD vddd 0 {vddd}
+VVREF vref_s 0 1.2
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -84,7 +83,9 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(preset) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(swap)
 + i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n)
-tran 5n 32u 0 10n
+* start from rest with uic: the operating point with every block disabled has no reliable
+* solution at ss, -40 C, and the circuit powers up from zero anyway
+tran 5n 32u 0 10n uic
 let last = length(time) - 1
 let code = 32*(v(code5)[last] gt 0.5) + 16*(v(code4)[last] gt 0.5) + 8*(v(code3)[last] gt 0.5)
 let code = code + 4*(v(code2)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + (v(code0)[last] gt 0.5)

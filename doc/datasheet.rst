@@ -55,7 +55,51 @@ Pins
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Worst over corners
+     - Limit
+     - Run
+   * - -3 dB frequency after calibration
+     - 2.013 MHz
+     - 2.048 MHz (ss_hot)
+     - 1.9 to 2.1 MHz
+     - lpf
+   * - f3dB with the code frozen over -40 to 125 C, 3.0 to 3.6 V
+     - 1.971 MHz
+     - 2.068 MHz (ss_hot)
+     - 1.9 to 2.1 MHz
+     - lpf
+   * - Enable to calibrated and settled
+     - 13.72 us
+     - 13.76 us (ff_cold)
+     - 20 us
+     - lpf
+   * - THD, 150 mV peak differential at 100 kHz
+     - -49.9 dB
+     - -44.6 dB (ss_cold)
+     - -40 dB
+     - lpf
+   * - Output noise, 1 kHz to 10 MHz, from .noise
+     - 286.8 uVrms
+     - 299.3 uVrms (ss_hot)
+     - 300 uVrms at tt
+     - lpf
+   * - VDDA current after calibration
+     - 0.825 mA
+     - 0.991 mA (ss_hot)
+     - 1.2 mA at tt
+     - lpf
+   * - f3dB against code, deviation from a line
+     - 0.51%
+     -
+     - 3% at tt
+     - tuning
+
+All figures are from the schematic, `signoff sim signoff/lpf.toml BENCH --samples 0`. The noise is that of .noise at the calibrated state; ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included (its clock is gated off after the search).
 
 Curves
 ------
@@ -75,4 +119,7 @@ Limitations
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-LIMITATIONS
+- The cutoff spread over mismatch was 1.58% sigma/mean at tt against 1.2%.
+- Some mismatch samples at ss, -40 C, stop at the operating point of their AC run.
+- The ADC's sampling capacitors are taken as a fixed 0.5 pF load. A capacitor that is reset every sample damps the output node and lowers the cutoff (7% at 16 MS/s in one run), so the ADC interface must be agreed.
+- THD in mismatch samples fell to -36 dB in one sample at ff_cold, which no row judges yet.

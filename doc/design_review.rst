@@ -65,8 +65,8 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 11
      - Enabled at -40 C and warmed to 125 C with the code frozen, gm follows 1/R of the rppd reference (about 170 ppm/K), and the cutoff drifts by about 2.8% on top of the calibration error.
      - major
-     - Not fixed yet. A run at a frozen code showed the case and worse: f3dB falls by about 13% from -40 to 125 C (tt process, code 30, tuning deck), because gm of the cell does not follow 1/R of the reference. It needs a drift line in the budget, a row that calibrates at one temperature and supply end and measures at the other, and a compensated temperature slope in the bias.
-     - signoff/pending (drift_after_calibration).
+     - Fixed. A run at a frozen code showed the case and worse (about -14% from -40 to 125 C at tt), from the squarer's body effect. The squarer is now compensated and gm at a frozen code moves 2.2 to 2.7% peak to peak over temperature and supply.
+     - lpf rows drift_low and drift_high: the found code held at -40 and 125 C, 3.0 and 3.6 V, at every corner.
    * - 12
      - THD and the eight-code linearity are bound to the extracted core, but the schematic benches alone judge them.
      - major

@@ -64,8 +64,17 @@ xms12 MON on_out CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 xms13 MOP on_out_x CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 xms14 MON on_out_x CMP VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 
+* plate hold decode, PRESET or SWAP
+* The plates stay on the target taps after the search, so no node floats once core M has left them.
+xmp19 hold_a PRESET VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmp20 hold_n SWAP hold_a VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmn19 hold_n PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn20 hold_n SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp21 on_hold hold_n VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; drives two switch gates
+xmn21 on_hold hold_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives two switch gates
+
 * capacitor preset
-xms15 CMP on_preset T2N VSS sg13_hv_nmos w=8u l=0.45u ; about 600 Ohm at ss, 125 C, 3.0 V, under the 1 kOhm limit
-xms16 CMN on_preset T2P VSS sg13_hv_nmos w=8u l=0.45u ; same as xms15
+xms15 CMP on_hold T2N VSS sg13_hv_nmos w=8u l=0.45u ; about 600 Ohm at ss, 125 C, 3.0 V, under the 1 kOhm limit
+xms16 CMN on_hold T2P VSS sg13_hv_nmos w=8u l=0.45u ; same as xms15
 
 .ends gc_calsw

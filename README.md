@@ -23,7 +23,25 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version, at the corners of the specification. The limits are the specification's.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Code found | 25 | 45 | 44 | 12 | 0 to 63 | lpf |
+| -3 dB frequency after calibration (MHz) | 2.013 | 2.048 | 2.045 | 2.019 | 1.9 to 2.1 | lpf |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.971 to 1.974 | 2.042 to 2.068 | 2.025 to 2.045 | 2.011 to 2.032 | 1.9 to 2.1 | lpf |
+| Enable to calibrated and settled (us) | 13.72 | 13.71 | 13.71 | 13.76 | 20 | lpf |
+| THD, 150 mV peak at 100 kHz (dB) | -49.9 | -56.1 | -44.6 | -45.4 | -40 | lpf |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 286.8 | 299.3 | 219.0 | 282.1 | 300 at tt | lpf (.noise) |
+| VDDA current after calibration (mA) | 0.825 | 0.991 | 0.599 | 0.764 | 1.2 at tt | lpf |
+| f3dB against code, worst deviation from a line (%) | 0.51 | | | | 3 at tt | tuning |
+| Smallest CMFB phase margin (deg) | 75.5 to 76.0 | | | 70.8 | 45 | cmfb |
+| Bias start-up (us) | | 1.15 | | 1.01 | 2 | bias |
+| Excess phase of gm at 2 MHz (deg) | | 1.87 | | 1.52 | 2.5 | ota |
+
+The cutoff spread over ten fixed mismatch seeds at tt was 1.58% sigma/mean in the last whole run, against 1.2%, and some mismatch samples at ss, -40 C, stop at the operating point of their AC run; both stand in `signoff/pending`. The model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
+
+One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 3.6 minutes of CPU at tt on this machine (3 min 42 s for the first whole run), one ngspice thread.
 
 ## Set-up
 
@@ -44,7 +62,7 @@ make typical    # builds the logic and the Python environment, then runs the fil
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical runs. `make layout`, `make extract`, `make model` and `make tuning` are not built yet and stop with a message.
+`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout`, `make extract`, `make model` and `make tuning` are not built yet and stop with a message.
 
 ## Files
 
