@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except gcmeas.MeasureError as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    gcmeas.run_post(main)

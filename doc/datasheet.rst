@@ -104,7 +104,7 @@ All figures are from the schematic, `signoff sim signoff/lpf.toml BENCH --sample
 Curves
 ------
 
-The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic.
+The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from the CI sign-off run of this version.
 
 .. image:: img/response_tt.png
 
@@ -120,6 +120,6 @@ Limitations
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
 - The cutoff spread over mismatch was 1.58% sigma/mean at tt against 1.2%.
-- Some mismatch samples at ss, -40 C, stop at the operating point of their AC run.
+- Most mismatch samples stop at the operating point of their forced-code AC run, so the cutoff over mismatch is not yet measured for this version.
 - The ADC's sampling capacitors are taken as a fixed 0.5 pF load. A capacitor that is reset every sample damps the output node and lowers the cutoff (7% at 16 MS/s in one run), so the ADC interface must be agreed.
 - THD in mismatch samples fell to -36 dB in one sample at ff_cold, which no row judges yet.

@@ -186,3 +186,12 @@ def phase_margin_deg(freq, loop_gain):
     share = (0 - x0) / (x1 - x0)
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return float(180 + math.degrees(crossing_phase))
+
+
+def run_post(main):
+    """Run a bench's post script, exiting with 1 and a plain message on a measurement error."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"error: {error}")
+        raise SystemExit(1) from error

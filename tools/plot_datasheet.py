@@ -18,7 +18,7 @@ LPF = ROOT / "build/signoff/lpf.sim.lpf/spec/lpf/tt"
 TUNING = ROOT / "build/signoff/lpf.sim.tuning/spec/tuning/tt"
 OUT = ROOT / "doc/img"
 CODES = (0, 9, 18, 27, 36, 45, 54, 63)
-NOTE = "schematic, signoff sim lpf at tt"
+NOTE = "schematic, lpf bench at tt"
 
 
 def save(figure, name):
@@ -77,7 +77,7 @@ def tuning():
     axis.set_xlabel("code")
     axis.set_ylabel("f3dB (MHz)")
     axis.legend(fontsize=8)
-    axis.set_title("Cutoff against code (schematic, signoff sim tuning at tt)", fontsize=9)
+    axis.set_title("Cutoff against code (schematic, tuning bench at tt)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     save(figure, "tuning_tt.png")
 

@@ -23,7 +23,7 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version, at the corners of the specification. The limits are the specification's.
+Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version (the CI's `signoff run` gave the same lpf figures at every corner), at the corners of the specification. The limits are the specification's.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below is from the schematic (no layout is drawn yet), from `signoff
 | Bias start-up (us) | | 1.15 | | 1.01 | 2 | bias |
 | Excess phase of gm at 2 MHz (deg) | | 1.87 | | 1.52 | 2.5 | ota |
 
-The cutoff spread over ten fixed mismatch seeds at tt was 1.58% sigma/mean in the last whole run, against 1.2%, and some mismatch samples at ss, -40 C, stop at the operating point of their AC run; both stand in `signoff/pending`. The model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
+The CI's `signoff run` of this version gave the same nominal figures. In that run most mismatch samples stopped at the operating point of their forced-code AC run (9 of 10 at tt, 6 of 8 at the other corners), so f3db_mismatch and cutoff_spread were not measured; an earlier version gave a spread of 1.58% sigma/mean against 1.2%. Both stand in `signoff/pending`. The model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
 
 One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 3.6 minutes of CPU at tt on this machine (3 min 42 s for the first whole run), one ngspice thread.
 
