@@ -103,7 +103,7 @@ With the plan's 13.3 pF a side, the calibrated f3dB came out 2.10 to 2.16 MHz ov
 Operating point of the forced AC runs
 -------------------------------------
 
-In some mismatch samples at ss_cold, the operating point for AC and noise did not converge, although the calibration transient had run. Two causes were found by removing blocks one at a time. The disabled comparator's tail node floated, and so did the C_M plates once the search had ended and every switch around them was open. The comparator now clamps its tail to VSS while disabled, and gc_calsw keeps the preset switches closed during SWAP so the plates stay on the target taps. Clamps on a disabled core's tail and cell nodes were tried too, and made the typical corner fail instead, so they were left out. The calibration transient itself could not find its starting point at ss, -40 C, with every block disabled, so it now starts from rest (uic), as the circuit does at power-up. Newton's path through this circuit stays sensitive to small changes. In the last sign-off run most mismatch samples still stopped at the operating point of their forced-code AC run, which is listed as open.
+In some mismatch samples at ss_cold, the operating point for AC and noise did not converge, although the calibration transient had run. Two causes were found by removing blocks one at a time. The disabled comparator's tail node floated, and so did the C_M plates once the search had ended and every switch around them was open. The comparator now clamps its tail to VSS while disabled, and gc_calsw keeps the preset switches closed during SWAP so the plates stay on the target taps. Clamps on a disabled core's tail and cell nodes were tried too, and made the typical corner fail instead, so they were left out. The calibration transient itself could not find its starting point at ss, -40 C, with every block disabled, so it now starts from rest (uic), as the circuit does at power-up. A supply ramp with Gear integration was tried first; it got two mismatch samples through, but made each run about twice as slow and stopped at the VREF node during the ramp at ss_cold and ff_cold, so it was taken out. Newton's path through this circuit stays sensitive to small changes. In the last sign-off run most mismatch samples still stopped at the operating point of their forced-code AC run, which is listed as open.
 
 vlnggen output name
 -------------------
