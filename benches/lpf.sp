@@ -99,6 +99,13 @@ wrdata tran.txt vout v(done) ivdda v(preset) residual
 alterparam force=1
 alterparam codef=$&code
 reset
+* In many mismatch samples Newton, gmin stepping and source stepping all fail at this operating
+* point after the calibration transient; ngspice's last resort, a transient operating point, then
+* stopped on too small a step at its default 100 ns step. A 10 ns step over 20 us (bias start-up
+* is below 1.2 us) got 37 of 40 samples of one version through, though not all. Where Newton
+* converges, as at the typical corner, it is not used; where both were tried they gave the same
+* f3dB to six digits.
+optran 1 1 1 10n 20u 0
 save all
 ac dec 40 1k 100Meg
 let hmag = abs(v(outp) - v(outn))
