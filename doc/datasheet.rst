@@ -64,37 +64,37 @@ Characteristics
      - Limit
      - Run
    * - -3 dB frequency after calibration
-     - 2.013 MHz
-     - 2.048 MHz (ss_hot)
+     - 2.034 MHz
+     - 2.047 MHz (ss_cold)
      - 1.9 to 2.1 MHz
      - lpf
    * - f3dB with the code frozen over -40 to 125 C, 3.0 to 3.6 V
-     - 1.971 MHz
-     - 2.068 MHz (ss_hot)
+     - 1.994 MHz
+     - 2.047 MHz (ss_hot, ss_cold)
      - 1.9 to 2.1 MHz
      - lpf
    * - Enable to calibrated and settled
-     - 13.72 us
-     - 13.76 us (ff_cold)
+     - 13.74 us
+     - 13.77 us (ff_cold)
      - 20 us
      - lpf
    * - THD, 150 mV peak differential at 100 kHz
-     - -49.9 dB
-     - -44.6 dB (ss_cold)
+     - -49.8 dB
+     - -44.5 dB (ss_cold)
      - -40 dB
      - lpf
    * - Output noise, 1 kHz to 10 MHz, from .noise
-     - 286.8 uVrms
-     - 299.3 uVrms (ss_hot)
+     - 283.7 uVrms
+     - 297.9 uVrms (ss_hot)
      - 300 uVrms at tt
      - lpf
    * - VDDA current after calibration
-     - 0.825 mA
-     - 0.991 mA (ss_hot)
+     - 0.826 mA
+     - 0.987 mA (ss_hot)
      - 1.2 mA at tt
      - lpf
    * - f3dB against code, deviation from a line
-     - 0.51%
+     - 0.53%
      -
      - 3% at tt
      - tuning
@@ -104,7 +104,7 @@ All figures are from the schematic, `signoff sim signoff/lpf.toml BENCH --sample
 Curves
 ------
 
-The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from the CI sign-off run of this version.
+The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from ``make typical`` and ``make plots`` of this version.
 
 .. image:: img/response_tt.png
 
@@ -119,7 +119,7 @@ Limitations
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-- The cutoff spread over mismatch was 1.58% sigma/mean at tt against 1.2%.
-- Most mismatch samples stop at the operating point of their forced-code AC run, so the cutoff over mismatch is not yet measured for this version.
+- The cutoff spread over mismatch is 1.50% sigma/mean at tt against 1.2%, over the eight of ten fixed-seed samples that ran (lpf, schematic). The calibration sets the master core, which becomes gm_B; gm_C is a separate core whose mismatch enters the cutoff at half weight.
+- Two of the ten typical mismatch samples stop at an operating point of a forced-code AC run, so the mismatch rows are not measured in every sample.
 - The ADC's sampling capacitors are taken as a fixed 0.5 pF load. A capacitor that is reset every sample damps the output node and lowers the cutoff (7% at 16 MS/s in one run), so the ADC interface must be agreed.
-- THD in mismatch samples fell to -36 dB in one sample at ff_cold, which no row judges yet.
+- THD over mismatch reads -30.8 to -45.5 dB over the eight typical samples that ran, five above -40 dB (lpf, schematic): a core's squarers leave their square-law range when its I_X error and squarer offsets add up.

@@ -31,7 +31,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - Master-to-slave gm matching gave about 1.7% sigma of cutoff spread against 1.2%.
      - critical
      - The calibrated core M takes the gm_B place after the search, and core B0 is powered down.
-     - cutoff_spread; lpf bench prints code and swap_state.
+     - cutoff_spread; lpf bench prints code and swap_state. The fix leaves gm_C's own core mismatch at half weight in f0: eight typical samples gave 1.50% (lpf, schematic), and the row is listed as unmet.
    * - 5
      - About 3.5 series nodes at 80 MHz each raised f3dB by 8 to 14% over corners.
      - critical

@@ -21,12 +21,12 @@ XMclamp_gn1 GN1 enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u ; minimum size, it onl
 XMclamp_gn2 GN2 enable_n VSS VSS sg13_hv_nmos w=1u l=0.5u ; minimum size, it only switches
 
 * tail and fold bias
-XMbias bias_p bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u ; 8 uA, long for tail matching
-XMtail tail bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u m=8 ; 64 uA
-XMfold_feed fold_gate bias_p VDDA VDDA sg13_hv_pmos w=16u l=3u ; 8 uA
-XMfold_diode fold_gate fold_gate VSS VSS sg13_hv_nmos w=2u l=2u ; 0.4 V overdrive keeps its noise near the pair's
-XMfold1 cell1 fold_gate VSS VSS sg13_hv_nmos w=2u l=2u m=4 ; 32 uA, narrow drains for the cell node pole
-XMfold2 cell2 fold_gate VSS VSS sg13_hv_nmos w=2u l=2u m=4 ; same as XMfold1
+XMbias bias_p bias_p VDDA VDDA sg13_hv_pmos w=32u l=6u ng=2 ; 8 uA, 6 um long: tail and fold errors land on I_X about three times
+XMtail tail bias_p VDDA VDDA sg13_hv_pmos w=256u l=6u ng=16 ; 64 uA, eight copies of XMbias
+XMfold_feed fold_gate bias_p VDDA VDDA sg13_hv_pmos w=32u l=6u ng=2 ; 8 uA, copy of XMbias
+XMfold_diode fold_gate fold_gate VSS VSS sg13_hv_nmos w=6u l=6u ; 0.4 V overdrive for noise, 6 um long for matching
+XMfold1 cell1 fold_gate VSS VSS sg13_hv_nmos w=24u l=6u ng=4 ; 32 uA, four fingers share drains at the cell node
+XMfold2 cell2 fold_gate VSS VSS sg13_hv_nmos w=24u l=6u ng=4 ; same as XMfold1
 
 * input pair
 XMin1 cell1 INN tail tail sg13_hv_pmos w=8u l=1u m=2 ; 0.33 V overdrive at 32 uA, same density as the reference

@@ -23,25 +23,25 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version (the CI's `signoff run` gave the same lpf figures at every corner), at the corners of the specification. The limits are the specification's.
+Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version, at the corners of the specification. The limits are the specification's.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Code found | 25 | 45 | 44 | 12 | 0 to 63 | lpf |
-| -3 dB frequency after calibration (MHz) | 2.013 | 2.048 | 2.045 | 2.019 | 1.9 to 2.1 | lpf |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.971 to 1.974 | 2.042 to 2.068 | 2.025 to 2.045 | 2.011 to 2.032 | 1.9 to 2.1 | lpf |
-| Enable to calibrated and settled (us) | 13.72 | 13.71 | 13.71 | 13.76 | 20 | lpf |
-| THD, 150 mV peak at 100 kHz (dB) | -49.9 | -56.1 | -44.6 | -45.4 | -40 | lpf |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 286.8 | 299.3 | 219.0 | 282.1 | 300 at tt | lpf (.noise) |
-| VDDA current after calibration (mA) | 0.825 | 0.991 | 0.599 | 0.764 | 1.2 at tt | lpf |
-| f3dB against code, worst deviation from a line (%) | 0.51 | | | | 3 at tt | tuning |
+| Code found | 25 | 43 | 43 | 11 | 0 to 63 | lpf |
+| -3 dB frequency after calibration (MHz) | 2.034 | 2.031 | 2.047 | 2.004 | 1.9 to 2.1 | lpf |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.994 to 1.999 | 2.026 to 2.047 | 2.026 to 2.047 | 1.999 to 2.023 | 1.9 to 2.1 | lpf |
+| Enable to calibrated and settled (us) | 13.74 | 13.72 | 13.72 | 13.77 | 20 | lpf |
+| THD, 150 mV peak at 100 kHz (dB) | -49.8 | -55.9 | -44.5 | -45.1 | -40 | lpf |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 283.7 | 297.9 | 217.3 | 282.3 | 300 at tt | lpf (.noise) |
+| VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.763 | 1.2 at tt | lpf |
+| f3dB against code, worst deviation from a line (%) | 0.53 | | | | 3 at tt | tuning |
 | Smallest CMFB phase margin (deg) | 73.9 | | | 70.8 | 45 | cmfb |
 | Bias start-up (us) | | 1.15 | | 1.01 | 2 | bias |
-| Excess phase of gm at 2 MHz (deg) | | 1.87 | | 1.52 | 2.5 | ota |
+| Excess phase of gm at 2 MHz (deg) | | 1.92 | | 1.56 | 2.5 | ota |
 
-The CI's `signoff run` of this version gave the same nominal figures. In that run most mismatch samples stopped at the operating point of their forced-code AC run (9 of 10 at tt, 6 of 8 at the other corners), so f3db_mismatch and cutoff_spread were not measured; an earlier version gave a spread of 1.58% sigma/mean against 1.2%. Both stand in `signoff/pending`. The model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
+The frozen-code runs at ss_hot and ss_cold coincide, because both found code 43 and the runs set their own temperature and supply. Over mismatch (`signoff sim signoff/lpf.toml lpf` with its fixed-seed samples, schematic): eight of the ten typical samples ran every analysis and spread 1.50% sigma/mean (1.965 to 2.055 MHz) against 1.2%, and their THD read -30.8 to -45.5 dB, five of them above -40 dB; typical samples 2 and 4 stopped at an operating point of a forced-code AC run. The two samples at each other corner read 2.019 to 2.069 MHz. These rows (cutoff_spread, f3db_mismatch and the project's thd_mismatch) stand in `signoff/pending` with their causes; the model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
 
-One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 3.6 minutes of CPU at tt on this machine (3 min 42 s for the first whole run), one ngspice thread.
+One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 3.7 minutes of CPU at tt on this machine (220 s user time in `make typical` of this version), one ngspice thread.
 
 ## Set-up
 
