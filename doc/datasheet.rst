@@ -122,4 +122,4 @@ The items below are not met or not built yet, and stand in ``signoff/pending``.
 - The cutoff spread over mismatch is 1.50% sigma/mean at tt against 1.2%, over the eight of ten fixed-seed samples that ran (lpf, schematic). The calibration sets the master core, which becomes gm_B; gm_C is a separate core whose mismatch enters the cutoff at half weight.
 - Two of the ten typical mismatch samples stop at an operating point of a forced-code AC run, so the mismatch rows are not measured in every sample.
 - The ADC's sampling capacitors are taken as a fixed 0.5 pF load. A capacitor that is reset every sample damps the output node and lowers the cutoff (7% at 16 MS/s in one run), so the ADC interface must be agreed.
-- THD over mismatch reads -30.8 to -45.5 dB over the eight typical samples that ran, five above -40 dB (lpf, schematic): a core's squarers leave their square-law range when its I_X error and squarer offsets add up.
+- THD over mismatch reads -30.8 to -45.5 dB over the eight typical samples that ran, five above -40 dB (lpf, schematic): the cores' third-order term acts on the DC offsets that mismatch leaves at the filter's nodes (26 to 39 mV at the output in the worst samples).

@@ -124,7 +124,7 @@ In the filter, attempt 1 did not show: eight typical samples that ran gave 1.50%
 THD over mismatch
 -----------------
 
-The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. A core's squarers leave their square-law range (I_X + i_in below 4 I_Y) when its I_X error and squarer offsets add up. More I_Y with I_X scaled alike would widen the range, but it raises the squarer and mirror noise, and the noise row has 5% left. The row is listed as unmet.
+The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. The mechanism was then measured on one core without mismatch (ota bench, tt): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, which is the core's third-order term (1.3% HD3) acting on the offset. The samples with the worst THD had 26 to 39 mV of differential offset at the output, which gm_C sees at its input. The output offset current of a core is 0.56 uA rms over 16 seeds, mostly from the squarers (0.73 uA rms with mismatch on them alone over eight seeds, against about 0.2 uA from each leg group), so the lever is again the squarers' length, which attempt 2 above showed to break the temperature compensation, or a lower third-order term in the core. The row is listed as unmet.
 
 vlnggen output name
 -------------------
