@@ -105,15 +105,20 @@ Operating point of the forced AC runs
 
 In some mismatch samples at ss_cold, the operating point for AC and noise did not converge, although the calibration transient had run. Two causes were found by removing blocks one at a time. The disabled comparator's tail node floated, and so did the C_M plates once the search had ended and every switch around them was open. The comparator now clamps its tail to VSS while disabled, and gc_calsw keeps the preset switches closed during SWAP so the plates stay on the target taps. Clamps on a disabled core's tail and cell nodes were tried too, and made the typical corner fail instead, so they were left out. The calibration transient itself could not find its starting point at ss, -40 C, with every block disabled, so it now starts from rest (uic), as the circuit does at power-up. A supply ramp with Gear integration was tried first; it got two mismatch samples through, but made each run about twice as slow and stopped at the VREF node during the ramp at ss_cold and ff_cold, so it was taken out. Newton's path through this circuit stays sensitive to small changes. In one sign-off run most mismatch samples still stopped at the operating point of their forced-code AC run.
 
+Fault patch out of date
+-----------------------
+
+Adding sizing comments to gc_cmfb changed the lines that the CMFB polarity fault patches, so the patch no longer applied and the CI's fault check failed. The patch is regenerated from the present gc_cmfb; a change to a cell that a fault patches now needs its patch checked with the cell.
+
 Transient operating point with too long a step
 -----------------------------------------------
 
-The logs of those samples showed Newton, gmin stepping and source stepping failing one after the other, and then ngspice's transient operating point stopping on too small a step. Its default step is 100 ns over 10 us. The same operating point converged in a session that had not run the calibration transient first, and also after a 2 us transient with the same analyses, so the failure depends on the session's history and not on the circuit alone; its cause inside ngspice was not found. The lpf deck now sets the transient operating point to 10 ns steps over 20 us (``optran 1 1 1 10n 20u 0``), which is longer than the bias start-up. Newton is still tried first; at the typical corner it converges and the figures did not move, and in a run that forced the transient operating point there the f3dB agreed to six digits. With it, 37 of 40 mismatch samples of the previous core ran every analysis (``signoff sim`` of lpf with ten samples at each corner), and 8 of 10 typical samples of the present core. The runs that still stop end in ngspice's transient operating point on too small a step, after Newton's iterates had turned to NaN; forcing the transient operating point from the start (``optran 0 0 0``) and Gear integration for it were tried on two such samples, and each still stopped at one of the frozen-code runs. This stays open.
+The logs of those samples showed Newton, gmin stepping and source stepping failing one after the other, and then ngspice's transient operating point stopping on too small a step. Its default step is 100 ns over 10 us. In one sample the same operating point converged in a session that had not run the calibration transient first, and after a 2 us transient followed by the AC analysis alone, but failed after the same 2 us transient followed by the deck's whole control block, so the failure depends on the session's history and not on the circuit alone; its cause inside ngspice was not found. The lpf deck now sets the transient operating point to 10 ns steps over 20 us (``optran 1 1 1 10n 20u 0``), which is longer than the bias start-up. Newton is still tried first; at the typical corner it converges and the figures did not move, and in a run that forced the transient operating point there the f3dB agreed to six digits. With it, 37 of 40 mismatch samples of the previous core ran every analysis (``signoff sim`` of lpf with ten samples at each corner), and 8 of 10 typical samples of the present core. The runs that still stop end in ngspice's transient operating point on too small a step, after Newton's iterates had turned to NaN; forcing the transient operating point from the start (``optran 0 0 0``) and Gear integration for it were tried on two such samples, and each still stopped at one of the frozen-code runs. On the same two samples, with the operating points alone, a 10 or 100 GOhm shunt, more gmin and source steps, and other pivot tolerances each left at least one sample stopping at -40 C and 3.6 V; the KLU solver got one of them through but has no .noise. This stays open.
 
 Cutoff spread over mismatch
 ---------------------------
 
-With every mismatch sample measured, the calibrated f3dB spread 1.33% sigma/mean over the ten typical samples (``signoff sim`` of lpf with ten samples) against 1.2%. The calibration sets core M's gm against C_M, and core M then becomes gm_B, but gm_C is a separate core whose own mismatch enters f0 at half weight; the plan's budget lists only gm_C's two output-leg sets. Mismatch switched on one group of gc_ota's devices at a time (ota bench, tt, eight seeds, ``mm_ok`` of the kit's devices) showed that the squarers (3.4% of gm) and the fold sinks (3.0%) dominate, then the tail and fold feeds (1.1%); the pair, the I_X mirror and the output legs stay below 0.5%. The fold and tail errors land on I_X about three times over, because the fold sinks carry the pair's 32 uA against 1.5 I_X. Three attempts, each as gm sigma of one core over 16 seeds with gc_bias held without mismatch (it is common to every core):
+With every mismatch sample measured, the calibrated f3dB spread 1.33% sigma/mean over the ten typical samples (``signoff sim`` of lpf with ten samples, schematic) against 1.2%. The calibration sets core M's gm against C_M, and core M then becomes gm_B, but gm_C is a separate core whose own mismatch enters f0 at half weight; the plan's budget lists only gm_C's two output-leg sets. Mismatch switched on one group of gc_ota's devices at a time (ota bench, tt, eight seeds, ``mm_ok`` of the kit's devices) showed that the squarers (3.4% of gm, schematic throughout this note) and the fold sinks (3.0%) dominate, then the tail and fold feeds (1.1%); the pair, the I_X mirror and the output legs stay below 0.5%. The fold and tail errors land on I_X about three times over, because the fold sinks carry the pair's 32 uA against 1.5 I_X. Three attempts, each as gm sigma of one core over 16 seeds with gc_bias held without mismatch (it is common to every core):
 
 1. Fold sinks, tail and fold feed 6 um long at the same overdrive: 4.1% to 3.1%, gm phase at ss_hot 1.87 to 1.92 degrees. Kept.
 2. Squarers 2.25 um long as well, at the same width ratio: 2.4%, phase 2.24 degrees, but gm then fell 7.6% from -40 to 125 C, and the frozen-code rows read 1.88 MHz (ff_cold) and 2.23 MHz (ss_hot). The body-effect compensation of device b depends on its length.
@@ -124,7 +129,7 @@ In the filter, attempt 1 did not show: eight typical samples that ran gave 1.50%
 THD over mismatch
 -----------------
 
-The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. The mechanism was then measured on one core without mismatch (ota bench, tt): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, which is the core's third-order term (1.3% HD3) acting on the offset. The samples with the worst THD had 26 to 39 mV of differential offset at the output, which gm_C sees at its input. The output offset current of a core is 0.56 uA rms over 16 seeds, mostly from the squarers (0.73 uA rms with mismatch on them alone over eight seeds, against about 0.2 uA from each leg group), so the lever is again the squarers' length, which attempt 2 above showed to break the temperature compensation, or a lower third-order term in the core. The row is listed as unmet.
+The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. The mechanism was then measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, which is the core's third-order term (1.3% HD3) acting on the offset. The samples with the worst THD had 26 to 39 mV of differential offset at the output, which gm_C sees at its input. The output offset current of a core is 0.56 uA rms over 16 seeds, mostly from the squarers (0.73 uA rms with mismatch on them alone over eight seeds, against about 0.2 uA from each leg group), so the lever is again the squarers' length, which attempt 2 above showed to break the temperature compensation, or a lower third-order term in the core. The row is listed as unmet.
 
 vlnggen output name
 -------------------

@@ -35,7 +35,7 @@ Every figure below is from the schematic (no layout is drawn yet), from `signoff
 | Output noise, 1 kHz to 10 MHz (uVrms) | 283.7 | 297.9 | 217.3 | 282.3 | 300 at tt | lpf (.noise) |
 | VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.763 | 1.2 at tt | lpf |
 | f3dB against code, worst deviation from a line (%) | 0.53 | | | | 3 at tt | tuning |
-| Smallest CMFB phase margin (deg) | 73.9 | | | 70.8 | 45 | cmfb |
+| Smallest CMFB phase margin (deg) | 73.9 | | | 70.7 | 45 | cmfb |
 | Bias start-up (us) | | 1.15 | | 1.01 | 2 | bias |
 | Excess phase of gm at 2 MHz (deg) | | 1.92 | | 1.56 | 2.5 | ota |
 
