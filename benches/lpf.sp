@@ -4,13 +4,16 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 .include $ROOT/ip/gc_biquad.spice
 .include $ROOT/ip/gc_master.spice
 
-.param force=0 codef=0
+.param force=0 codef=0 vdda_late=0 vref_late=0
 .param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
 
-* supplies and reference
-VVDDA vdda 0 {vdd}
+* supplies and reference, either of them late by a given time after EN
+* VDDA rises over 20 ns, because a step from rest stalled ngspice's first step
+VVDDA vdda 0 dc {vdd} pwl(0 0 20n {vdda_late > 0 ? 0 : vdd} {0.5u + vdda_late} {vdda_late > 0 ? 0 : vdd}
++ {0.7u + vdda_late} {vdd})
 VVDDD vddd 0 {vddd}
-VVREF vref_s 0 1.2
+VVREF vref_s 0 dc 1.2 pwl(0 {vref_late > 0 ? 0 : 1.2} {0.5u + vref_late} {vref_late > 0 ? 0 : 1.2}
++ {0.7u + vref_late} 1.2)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -21,27 +24,32 @@ VEN en_s 0 pulse({force*vddd} {vddd} 0.5u 2n 2n 1 2)
 REN en_s en 100
 CEN en 0 10f
 
-* input: 100 mV differential DC during calibration, then a 150 mV peak tone at 100 kHz from 20 us;
-* AC and noise are taken about a zero differential input
+* input: a 50 mV peak 2 MHz tone until 22 us, whose size at the output follows the cutoff,
+* then a 150 mV peak tone at 100 kHz; AC and noise are taken about a zero differential input
+* The 2 MHz tone ends after exactly 44 periods, at a zero crossing.
 VCMI cmi 0 0.9
-VDCP dcp cmi pwl(0 {0.05*(1 - force)} 20u {0.05*(1 - force)} 20.01u 0) ac 0.5
-VDCN dcn cmi pwl(0 {-0.05*(1 - force)} 20u {-0.05*(1 - force)} 20.01u 0) ac 0.5 180
-VTP tonep dcp sin(0 0.075 100k 20u)
-VTN tonen dcn sin(0 -0.075 100k 20u)
+VDCP dcp cmi dc 0 ac 0.5
+VDCN dcn cmi dc 0 ac 0.5 180
+BTESTP testp dcp v = {0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 - time)
+BTESTN testn dcn v = {-0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 - time)
+VTP tonep testp sin(0 0.075 100k 22u)
+VTN tonen testn sin(0 -0.075 100k 22u)
 RINP tonep inp 1k
 RINN tonen inn 1k
 
-* the ADC's sampling capacitors
+* the ADC's sampler as its equivalent, 0.5 pF and 1.6 MOhm to VCM a side
 CLP outp 0 0.5p
 CLN outn 0 0.5p
+RADCP outp vcm 1.64Meg
+RADCN outn vcm 1.64Meg
 
 XDUT vdda vddd 0 vref en inp inn outp outn vcm
-+ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp gc_analog
++ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp rdy gc_analog
 
 * calibration logic through d_cosim
-AIN [en cmp clk] [den dcmp dclk] inbridge
+AIN [rdy en cmp clk] [drdy den dcmp dclk] inbridge
 .model inbridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p
-ACAL [den dcmp dclk] [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone] calcore
+ACAL [drdy den dcmp dclk] [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone] calcore
 .model calcore d_cosim simulation="$ROOT/build/cosim/gc_cal_cosim.so"
 AOUT [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone]
 + [lc5 lc4 lc3 lc2 lc1 lc0 lpre lchop lstb lswap lcal done] outbridge
@@ -85,7 +93,7 @@ save v(outp) v(outn) v(done) v(preset) v(code5) v(code4) v(code3) v(code2) v(cod
 + i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n)
 * start from rest with uic: the operating point with every block disabled has no reliable
 * solution at ss, -40 C, and the circuit powers up from zero anyway
-tran 5n 32u 0 10n uic
+tran 5n 34u 0 10n uic
 let last = length(time) - 1
 let code = 32*(v(code5)[last] gt 0.5) + 16*(v(code4)[last] gt 0.5) + 8*(v(code3)[last] gt 0.5)
 let code = code + 4*(v(code2)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + (v(code0)[last] gt 0.5)

@@ -9,9 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import gcmeas  # noqa: E402
 
 EN_RISE = 0.5e-6
-TONE_START = 20e-6
-THD_START = 22e-6
+TONE_START = 22e-6
+THD_START = 24e-6
 TONE_HZ = 100e3
+TEST_TONE_HZ = 2e6
+ENVELOPE_STEP = 25e-9
 VDDD_DEFAULT = 1.2
 DRIFT_ENDS = ("cold_low", "cold_high", "hot_low", "hot_high")
 
@@ -25,11 +27,13 @@ def main():
     time, vout, done, ivdda, preset, residual = tran[:, :6].T
     print(f"progress: transient of {time.size} points to {time[-1] * 1e6:.1f} us", file=sys.stderr)
 
-    # calibration time
+    # calibration time, to the 2 MHz test tone's size settled after done
     t_done = gcmeas.crossing(time, done, vddd / 2, after=EN_RISE)
-    t_settled = gcmeas.settle_time(time, vout, t_done, TONE_START - 0.1e-6)
+    ends, sizes = gcmeas.tone_envelope(time, vout, TEST_TONE_HZ, EN_RISE, TONE_START, ENVELOPE_STEP)
+    t_settled = gcmeas.settle_time(ends, sizes, t_done, ends[-1])
     print(f"t_done_us = {(t_done - EN_RISE) * 1e6:.4f}")
-    print(f"t_ready_us = {(max(t_done, t_settled) - EN_RISE) * 1e6:.4f}")
+    print(f"t_ready_us = {(t_settled - EN_RISE) * 1e6:.4f}")
+    print(f"test_tone_gain = {sizes[-1] / 0.05:.5f}")
 
     # preset residual at the end of the last trial's preset
     t_last_preset = None
@@ -47,6 +51,8 @@ def main():
     # tone
     thd = gcmeas.thd_db(time, vout, TONE_HZ, THD_START, 1)
     print(f"thd_db = {thd:.3f}")
+    offset = gcmeas.mean_over(time, vout, THD_START, THD_START + 1 / TONE_HZ)
+    print(f"offset_mv = {offset * 1e3:.3f}")
     idd = gcmeas.mean_over(time, ivdda, THD_START, THD_START + 1 / TONE_HZ)
     print(f"idd_ma = {idd * 1e3:.4f}")
 

@@ -29,6 +29,11 @@ Btemp temp_kelvin 0 v=temper+273.15
 Xbias vdda 0 en ib ib2 ib3 ib4 iy iy2 iy3 iy4 vcasn vcasp icmx icmy icmm iref gc_bias
 Xcore vdda_core 0 en inp inn outp outn ix ib iy vcasn vcasp gp1 gp2 gn1 gn2 gc_ota
 
+* load the mirror gates with gm_C's second output set, as in the filter
+Voutp2 outp2 0 0.9
+Voutn2 outn2 0 0.9
+Xsecond vdda_core 0 gp1 gp2 gn1 gn2 vcasn vcasp outp2 outn2 gc_outpair
+
 .control
 set num_threads=1
 echo "bench: operating point"

@@ -33,12 +33,14 @@ VDN dcn cmi dc 0 ac 0.5 180
 RINP dcp inp 1k
 RINN dcn inn 1k
 
-* the ADC's sampling capacitors
+* the ADC's sampler as its equivalent, 0.5 pF and 1.6 MOhm to VCM a side
 CLP outp 0 0.5p
 CLN outn 0 0.5p
+RADCP outp vcm 1.64Meg
+RADCN outn vcm 1.64Meg
 
 XDUT vdda vddd 0 vref en inp inn outp outn vcm
-+ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp gc_analog
++ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp rdy gc_analog
 
 .control
 set wr_singlescale

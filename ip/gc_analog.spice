@@ -1,7 +1,7 @@
 * gc_analog analog top
 
 .subckt gc_analog VDDA VDDD VSS VREF EN INP INN OUTP OUTN VCM
-+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PRESET CHOP STROBE SWAP CALON CMP
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 PRESET CHOP STROBE SWAP CALON CMP RDY
 
 * logic to VDDA levels
 XLEN VDDD VDDA VSS EN ENH gc_lsup
@@ -17,21 +17,25 @@ XLST VDDD VDDA VSS STROBE STROBEH gc_lsup
 XLSW VDDD VDDA VSS SWAP SWAPH gc_lsup
 XLCO VDDD VDDA VSS CALON CALONH gc_lsup
 
-* comparator result back to VDDD
+* comparator result and ready flag back to VDDD
 XLCM VDDD VDDA VSS CMPH CMP gc_lsdn
+XLRD VDDD VDDA VSS RDYH RDY gc_lsdn
 
 * references and bias
 XDIV VREF VSS VCM T1P T1N T2P T2N gc_divider
 XBIAS VDDA VSS ENH IBA IBB IBM IBC IYA IYB IYM IYC VCASN VCASP ICMX ICMY ICMM IREF gc_bias
 XDAC VDDA VSS ENH IREF B5 B4 B3 B2 B1 B0 IXA IXB IXM IXC gc_idac
 
-* filter, with core B0 on only while the search runs
-XF VDDA VSS ENH CALONH INP INN OUTP OUTN XP XN IXA IXB IXC IBA IBB IBC IYA IYB IYC
+* bias running and VCM in its window
+XRDY VDDA VSS ENH VCASN VCASP VCM RDYH gc_ready
+
+* filter, with core B0 on until core M takes its place
+XF VDDA VSS ENH ENB0 INP INN OUTP OUTN XP XN IXA IXB IXC IBA IBB IBC IYA IYB IYC
 + VCASN VCASP ICMX ICMY VCM gc_biquad
 
 * master, which takes the gm_B place after the search
 XMS VDDA VSS ENH CALONH PRESETH CHOPH SWAPH STROBEH VCM T1P T1N T2P T2N XP XN OUTP OUTN
-+ IXM IBM IYM VCASN VCASP ICMM CMPH gc_master
++ IXM IBM IYM VCASN VCASP ICMM CMPH ENB0 gc_master
 
 * estimated wiring of the bias and DAC lines across the core
 CWIXA IXA VSS 50f

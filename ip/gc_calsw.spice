@@ -1,5 +1,6 @@
 * gc_calsw calibration switches
-.subckt gc_calsw VDDA VSS PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN
+.subckt gc_calsw VDDA VSS EN PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN
++ ENB0
 
 * control complements
 xmp1 preset_n PRESET VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
@@ -33,18 +34,23 @@ xmn12 on_cross chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 
 * output decode, break before make
 * The two output phases are cross-coupled NOR gates, so one phase must be off before the other turns on. An overlap would short the C_M plates in mid-integration.
-xmp13 out_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
-xmp14 out_b CHOP out_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
-xmp15 on_out on_out_x out_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
+* Core M leaves the plates during the preset too, so its offset current does not load the target taps.
+xmp13 out_a SWAP VDDA VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp14 out_b CHOP out_a VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp15 out_c PRESET out_b VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp16 on_out on_out_x out_c VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
 xmn13 on_out SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn14 on_out CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmn15 on_out on_out_x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmp16 out_x_a SWAP VDDA VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
-xmp17 out_x_b chop_n out_x_a VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
-xmp18 on_out_x on_out out_x_b VDDA sg13_hv_pmos w=3u l=0.4u ; three in series
-xmn16 on_out_x SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmn17 on_out_x chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmn18 on_out_x on_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn15 on_out PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn16 on_out on_out_x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp17 out_x_a SWAP VDDA VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp18 out_x_b chop_n out_x_a VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp19 out_x_c PRESET out_x_b VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp20 on_out_x on_out out_x_c VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmn17 on_out_x SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn18 on_out_x chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn19 on_out_x PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn20 on_out_x on_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 
 * master inputs
 xms1 MIP on_swap XP VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, little capacitance on node X
@@ -64,17 +70,30 @@ xms12 MON on_out CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 xms13 MOP on_out_x CMN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 xms14 MON on_out_x CMP VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 
+* short core M's outputs during the preset
+* Its offset current then circulates here, while the master's CMFB holds their common mode.
+xms17 MOP on_preset MON VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, a few mV for 1 uA
+
 * plate hold decode, PRESET or SWAP
 * The plates stay on the target taps after the search, so no node floats once core M has left them.
-xmp19 hold_a PRESET VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
-xmp20 hold_n SWAP hold_a VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
-xmn19 hold_n PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmn20 hold_n SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmp21 on_hold hold_n VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; drives two switch gates
-xmn21 on_hold hold_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives two switch gates
+xmp21 hold_a PRESET VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmp22 hold_n SWAP hold_a VDDA sg13_hv_pmos w=2u l=0.4u ; two in series
+xmn21 hold_n PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn22 hold_n SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmp23 on_hold hold_n VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; drives two switch gates
+xmn23 on_hold hold_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives two switch gates
 
 * capacitor preset
 xms15 CMP on_hold T2N VSS sg13_hv_nmos w=8u l=0.45u ; about 600 Ohm at ss, 125 C, 3.0 V, under the 1 kOhm limit
 xms16 CMN on_hold T2P VSS sg13_hv_nmos w=8u l=0.45u ; same as xms15
+
+* core B0's enable, EN and not SWAP
+* Core B0 holds the gm_B place whenever core M is not in it, so the filter passes signal without a clock too.
+xmp24 enb0_n EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmp25 enb0_n swap_n VDDA VDDA sg13_hv_pmos w=1u l=0.4u ; small gate
+xmn24 enb0_n EN enb0_mid VSS sg13_hv_nmos w=1u l=0.45u ; two in series
+xmn25 enb0_mid swap_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; two in series
+xmp26 ENB0 enb0_n VDDA VDDA sg13_hv_pmos w=2u l=0.4u ; drives core B0's enable gates
+xmn26 ENB0 enb0_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives core B0's enable gates
 
 .ends gc_calsw

@@ -1,13 +1,14 @@
 * gc_master calibration master
 
 .subckt gc_master VDDA VSS EN CALON PRESET CHOP SWAP STROBE VCM T1P T1N T2P T2N XP XN YP YN
-+ IX IB IY VCASN VCASP ICM CMPOUT
++ IX IB IY VCASN VCASP ICM CMPOUT ENB0
 
 * core M, on C_M during the search and in the gm_B place after it
 XM VDDA VSS EN MIP MIN MOP MON IX IB IY VCASN VCASP GPM1 GPM2 GNM1 GNM2 gc_ota
 
 * preset, step, chopper and swap
-XSW VDDA VSS PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN gc_calsw
+XSW VDDA VSS EN PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN ENB0
++ gc_calsw
 
 * common mode on the core side of the output chopper, so its offset current is chopped too
 XCM VDDA VSS CALON MOP MON VCM ICM gc_cmfb

@@ -4,6 +4,7 @@
 module gc_cal (
   input  logic       clk,
   input  logic       en,
+  input  logic       ready,
   input  logic       cmp,
   output logic [5:0] code,
   output logic       preset,
@@ -20,14 +21,17 @@ module gc_cal (
   localparam int ChopCycle       = PresetCycles + IntegrateCycles / 2;
   localparam int StrobeCycle     = PresetCycles + IntegrateCycles;
   localparam int BitCycles       = StrobeCycle + 2;
+  localparam int SwapCycles      = 24;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Idle,
     Start,
     Search,
+    Swap,
     Finish
   } state_t;
 
+  logic       run;
   logic       en_meta;
   logic       en_sync;
   logic       clk_enable;
@@ -38,9 +42,13 @@ module gc_cal (
   logic [2:0] bit_index, bit_index_next;
   logic [5:0] code_next;
 
+  // hold the search until the analog side is up
+  // A ready flag that drops restarts the calibration, as EN does.
+  assign run = en & ready;
+
   // synchronise enable, asserting reset at once
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
     end else begin
@@ -86,11 +94,19 @@ module gc_cal (
           if (cmp) code_next[bit_index] = 1'b0;
 
           if (bit_index == 3'd0) begin
-            state_next = Finish;
+            state_next = Swap;
           end else begin
             bit_index_next            = bit_index - 3'd1;
             code_next[bit_index - 1]  = 1'b1;
           end
+        end
+      end
+
+      // let the filter settle on core M before done
+      Swap: begin
+        if (cycle == 5'(SwapCycles - 1)) begin
+          state_next = Finish;
+          cycle_next = '0;
         end
       end
 
@@ -119,7 +135,7 @@ module gc_cal (
       bit_index <= bit_index_next;
       code      <= code_next;
       cal_on    <= (state_next == Start) || (state_next == Search);
-      swap      <= (state_next == Finish);
+      swap      <= (state_next == Swap) || (state_next == Finish);
       done      <= (state_next == Finish);
       preset    <= (state_next == Start) ||
                    ((state_next == Search) && (cycle_next < 5'(PresetCycles)));

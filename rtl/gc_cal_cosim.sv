@@ -2,16 +2,17 @@
 `timescale 1ns / 1ps
 
 // Keep one input and one output vector because vlnggen reorders ports.
-// din  = {en, cmp, clk}
+// din  = {ready, en, cmp, clk}
 // dout = {code[5:0], preset, chop, strobe, swap, cal_on, done}
 module gc_cal_cosim (
-  input  logic [2:0]  din,
+  input  logic [3:0]  din,
   output logic [11:0] dout
 );
 
   gc_cal calibration (
     .clk    (din[0]),
     .en     (din[2]),
+    .ready  (din[3]),
     .cmp    (din[1]),
     .code   (dout[11:6]),
     .preset (dout[5]),

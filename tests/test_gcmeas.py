@@ -196,3 +196,68 @@ def test_phase_margin_garbled():
         gcmeas.phase_margin_deg(freq, np.full(freq.shape, 0.5 + 0j))
     with pytest.raises(gcmeas.MeasureError):
         gcmeas.phase_margin_deg(freq, np.full(freq.shape, 5 + 0j))
+
+
+TONES = np.array([200e3, 1.8e6, 2.0e6, 2.2e6])
+
+
+def biquad_magnitude(freq, cutoff, q=1 / math.sqrt(2), gain=1.0):
+    x = np.asarray(freq) / cutoff
+    return gain / np.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+@pytest.mark.parametrize("cutoff", [1.0e6, 2.0e6, 2.1e6])
+def test_biquad_f3db_butterworth(cutoff):
+    print(f"biquad fit: Butterworth at {cutoff:g} Hz")
+    fitted = gcmeas.biquad_f3db(TONES, biquad_magnitude(TONES, cutoff, gain=0.8))
+    assert fitted == pytest.approx(cutoff, rel=1e-6)
+
+
+def test_biquad_f3db_other_q():
+    print("biquad fit: Q of 1 against a dense sweep")
+    freq = np.logspace(4, 8, 8001)
+    dense = gcmeas.f3db(freq, biquad_magnitude(freq, 2e6, q=1.0))
+    assert gcmeas.biquad_f3db(TONES, biquad_magnitude(TONES, 2e6, q=1.0)) == pytest.approx(dense, rel=1e-4)
+
+
+def test_biquad_f3db_garbled():
+    print("biquad fit: too few tones, a zero and a high-pass")
+    with pytest.raises(gcmeas.MeasureError):
+        gcmeas.biquad_f3db(TONES[:2], [1.0, 0.7])
+    with pytest.raises(gcmeas.MeasureError):
+        gcmeas.biquad_f3db(TONES, [1.0, 0.0, 0.7, 0.6])
+    with pytest.raises(gcmeas.MeasureError):
+        gcmeas.biquad_f3db(TONES, 1 / biquad_magnitude(TONES, 2e6))
+
+
+def test_tone_amplitudes_known():
+    print("tone amplitudes: four tones of known size")
+    time = np.linspace(0, 7.5e-6, 15001)
+    sizes = [0.01, 0.02, 0.03, 0.04]
+    value = 0.3 + sum(a * np.sin(2 * math.pi * f * time + 0.4) for a, f in zip(sizes, TONES))
+    found = gcmeas.tone_amplitudes(time, value, TONES, 2.5e-6, 7.5e-6)
+    assert found == pytest.approx(sizes, rel=1e-4)
+
+
+def test_tone_amplitudes_partial_period():
+    print("tone amplitudes: a window that cuts a period")
+    time = np.linspace(0, 7.5e-6, 15001)
+    with pytest.raises(gcmeas.MeasureError):
+        gcmeas.tone_amplitudes(time, np.sin(2 * math.pi * 1.9e6 * time), [300e3], 2.5e-6, 7.5e-6)
+
+
+def test_tone_envelope_step():
+    print("tone envelope: a 2 MHz tone that grows from 20 to 50 mV at 5 us")
+    time = np.linspace(0, 10e-6, 20001)
+    size = np.where(time < 5e-6, 0.02, 0.05)
+    ends, amplitudes = gcmeas.tone_envelope(time, size * np.sin(2 * math.pi * 2e6 * time), 2e6, 1e-6, 10e-6, 50e-9)
+    assert amplitudes[ends <= 5e-6] == pytest.approx(0.02, rel=1e-3)
+    assert amplitudes[ends >= 5.5e-6] == pytest.approx(0.05, rel=1e-3)
+    assert gcmeas.settle_time(ends, amplitudes, 2e-6, ends[-1]) == pytest.approx(5.5e-6, abs=0.06e-6)
+
+
+def test_tone_envelope_short():
+    print("tone envelope: a window shorter than a period")
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(gcmeas.MeasureError):
+        gcmeas.tone_envelope(time, np.sin(2 * math.pi * 2e6 * time), 2e6, 0.6e-6, 0.9e-6, 50e-9)

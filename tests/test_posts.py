@@ -34,12 +34,26 @@ def butterworth(freq, cutoff):
 DRIFT = {"cold_low": 2.2e6, "cold_high": 2.1e6, "hot_low": 1.8e6, "hot_high": 1.9e6}
 
 
+def envelope_settled(start=14e-6, span=0.2e-6, step=0.015, final=0.05, period=0.5e-6):
+    """End of the first one-period window whose mean size stays within 1% of final."""
+    # the window mean of step * exp(-(t - start)/span) over [end - period, end]
+    for end in np.arange(start + period, start + 10 * period, 1e-9):
+        mean = step * span / period * (np.exp(-(end - period - start) / span) - np.exp(-(end - start) / span))
+        if mean <= 0.01 * final:
+            return end
+    raise AssertionError("no settling found")
+
+
+READY_US = (envelope_settled() - 0.5e-6) * 1e6
+
+
 def write_lpf_run(folder, sign=1.0):
-    time = np.linspace(0, 32e-6, 6401)
-    vout = np.where(time < 14e-6, 0.0, 0.1 * (1 - np.exp(-(time - 14e-6) / 0.2e-6)))
-    phase = 2 * math.pi * 1e5 * (time - 20e-6)
-    tone = 0.15 * np.sin(phase) + 0.0015 * np.sin(3 * phase)
-    vout = sign * np.where(time < 20e-6, vout, tone)
+    time = np.linspace(0, 34e-6, 68001)
+    size = 0.035 + np.where(time < 14e-6, 0.0, 0.015 * (1 - np.exp(-(time - 14e-6) / 0.2e-6)))
+    test_tone = size * np.sin(2 * math.pi * 2e6 * time)
+    phase = 2 * math.pi * 1e5 * (time - 22e-6)
+    tone = 0.15 * np.sin(phase) + 0.0015 * np.sin(3 * phase) + 0.004
+    vout = sign * np.where(time < 22e-6, test_tone, tone)
     done = np.where(time < 14e-6, 0.0, 1.2)
     ivdda = np.full_like(time, 0.8e-3)
     preset = np.where((time > 10e-6) & (time < 12e-6), 1.2, 0.0)
@@ -64,7 +78,9 @@ def test_lpf_post_known(tmp_path, sign):
     assert figures["idd_ma"] == pytest.approx(0.8, rel=1e-3)
     assert figures["noise_uvrms"] == pytest.approx(50e-3 * math.sqrt(1e7 - 1e3), rel=2e-3)
     assert figures["t_done_us"] == pytest.approx(13.5, abs=0.01)
-    assert figures["t_ready_us"] == pytest.approx(13.5 + 0.2 * math.log(100), abs=0.02)
+    assert figures["t_ready_us"] == pytest.approx(READY_US, abs=0.05)
+    assert figures["test_tone_gain"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["offset_mv"] == pytest.approx(4.0 * sign, abs=0.01)
     assert figures["preset_residual_mv"] == pytest.approx(0.5, rel=1e-3)
     assert figures["f3db_drift_min_mhz"] == pytest.approx(1.8, rel=3e-3)
     assert figures["f3db_drift_max_mhz"] == pytest.approx(2.2, rel=3e-3)
@@ -144,3 +160,36 @@ def test_tuning_post_missing(tmp_path):
     write_tuning(tmp_path)
     (tmp_path / "ac_45").unlink()
     assert run_post("tuning_post.py", tmp_path)[0] == 1
+
+
+ADC_TONES = (200e3, 1.8e6, 2.0e6, 2.2e6)
+
+
+def write_adcload_run(folder, sampler_cutoff, equivalent_cutoff):
+    time = np.linspace(0, 7.5e-6, 7501)
+    vout = sum(0.005 * butterworth(np.array([f]), sampler_cutoff)[0] * np.sin(2 * math.pi * f * time)
+               for f in ADC_TONES)
+    np.savetxt(folder / "tran.txt", np.column_stack([time, vout]))
+    freq = np.linspace(0.2e6, 2.4e6, 12)
+    np.savetxt(folder / "ac.txt", np.column_stack([freq, butterworth(freq, equivalent_cutoff)]))
+
+
+@pytest.mark.parametrize("sampler, equivalent", [(1.98e6, 2.0e6), (2.0e6, 1.98e6)])
+def test_adcload_post_known(tmp_path, sampler, equivalent):
+    write_adcload_run(tmp_path, sampler, equivalent)
+    code, figures = run_post("adcload_post.py", tmp_path)
+    assert code == 0
+    assert figures["f3db_sampler_mhz"] == pytest.approx(sampler / 1e6, rel=1e-4)
+    assert figures["f3db_equivalent_mhz"] == pytest.approx(equivalent / 1e6, rel=1e-4)
+    assert figures["f3db_shift_pct"] == pytest.approx(100 * (sampler / equivalent - 1), abs=0.01)
+
+
+def test_adcload_post_missing_and_garbled(tmp_path):
+    write_adcload_run(tmp_path, 2e6, 2e6)
+    (tmp_path / "ac.txt").unlink()
+    assert run_post("adcload_post.py", tmp_path)[0] == 1
+    shutil.copy(CASES / "garbled_table.txt", tmp_path / "ac.txt")
+    assert run_post("adcload_post.py", tmp_path)[0] == 1
+    freq = np.logspace(5, 7, 50)
+    np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, butterworth(freq, 2e6)]))
+    assert run_post("adcload_post.py", tmp_path)[0] == 1

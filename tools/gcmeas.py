@@ -124,6 +124,61 @@ def crossing(time, value, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
+def tone_amplitudes(time, value, tones_hz, start, stop):
+    """Peak amplitude of each tone, by a Fourier sum over a window holding whole periods of every tone."""
+    time, value = _window(time, value, start, stop)
+    span = stop - start
+    for tone in tones_hz:
+        periods = tone * span
+        if tone <= 0 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+            raise MeasureError(f"the window does not hold whole periods of {tone:g} Hz")
+    grid = np.linspace(start, stop, 8193)[:-1]
+    sample = np.interp(grid, time, value)
+    return [float(2 * abs(np.mean(sample * np.exp(-2j * math.pi * tone * grid)))) for tone in tones_hz]
+
+
+def tone_envelope(time, value, tone_hz, start, stop, step):
+    """Peak amplitude of one tone over a sliding window of one period, at each window's end."""
+    time, value = _window(time, value, start, stop)
+    period = 1 / tone_hz
+    count = math.floor((stop - start - period) / step + 1e-9) + 1
+    if count < 2:
+        raise MeasureError("the window holds less than one period of the tone")
+    ends = start + period + step * np.arange(count)
+    amplitudes = []
+    for end in ends:
+        grid = np.linspace(end - period, end, 129)[:-1]
+        sample = np.interp(grid, time, value)
+        amplitudes.append(2 * abs(np.mean(sample * np.exp(-2j * math.pi * tone_hz * grid))))
+    return ends, np.array(amplitudes)
+
+
+def biquad_f3db(freq, magnitude):
+    """-3 dB frequency of a second-order low-pass fitted to its magnitude at three frequencies or more.
+
+    1/|H|^2 of a two-pole low-pass is c0 + c1 f^2 + c2 f^4, so the fit is linear, and the
+    pass-band gain (1/sqrt(c0)) is a fitted value too.
+    """
+    freq = _check_axis(freq, "frequency")
+    magnitude = np.asarray(magnitude, dtype=float)
+    if magnitude.shape != freq.shape or freq.size < 3:
+        raise MeasureError("a biquad fit needs three tones or more")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasureError("tone magnitudes must be positive numbers")
+    scale = freq[-1]
+    square = (freq / scale) ** 2
+    design = np.column_stack([np.ones_like(square), square, square**2])
+    target = 1 / magnitude**2
+    (c0, c1, c2), *_ = np.linalg.lstsq(design, target, rcond=None)
+    residual = np.max(np.abs(design @ np.array([c0, c1, c2]) / target - 1))
+    if c0 <= 0 or c2 <= 0 or residual > 0.01 or magnitude[-1] >= magnitude[0]:
+        raise MeasureError("the tones do not fit a two-pole low-pass")
+    root = (-c1 + math.sqrt(c1 * c1 + 4 * c2 * c0)) / (2 * c2)
+    if root <= 0:
+        raise MeasureError("the fitted response never falls by 3 dB")
+    return math.sqrt(root) * scale
+
+
 def integrated_noise(freq, density, f_low, f_high):
     """RMS of a noise density (V/sqrt(Hz)) integrated from f_low to f_high."""
     freq = _check_axis(freq, "frequency")
