@@ -11,8 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_hot ss_cold ff_cold
 COSIM := build/cosim/gc_cal_cosim.so
 RTL := rtl/gc_cal.sv rtl/gc_cal_cosim.sv
+LAYOUT := build/layout/gc_ota.mag
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv cosim typical corners plots test unit signoff layout extract model tuning clean
+.PHONY: all venv cosim typical corners plots test unit signoff layout extract kitrules model tuning clean
 
 all: venv cosim
 
@@ -47,12 +49,31 @@ plots: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(LAYOUT)
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit kitrules signoff
 
-layout extract model tuning:
+# draw the core and check it
+$(LAYOUT): layout/gc_ota.tcl ip/gc_ota.spice
+	mkdir -p build
+	$(MAGIC) layout/gc_ota.tcl > build/gc_ota_layout.log 2>&1 || { cat build/gc_ota_layout.log; exit 1; }
+
+layout: venv $(LAYOUT) kitrules
+	signoff run signoff/ota.toml --only drc,lvs
+
+# run the kit's latch-up and wide-metal rules with the project's own scripts
+kitrules: venv $(LAYOUT)
+	set -o pipefail; $(PYTHON) tools/kitrules.py build/layout/gc_ota.gds | tee build/kitrules.log
+	grep -q "^kitrules.lub_violations = 0$$" build/kitrules.log
+	grep -q "^kitrules.metal_space_violations = 0$$" build/kitrules.log
+
+# extract the core and run the filter with it in every gm place
+extract: all layout
+	signoff extract signoff/ota.toml gc_ota
+	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
+
+model tuning:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
 
 clean:

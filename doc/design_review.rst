@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, and their state is given as it stands now. Every run named here simulated the schematic.
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, and rows 15 to 20 from a reading of the landed netlists with short single-block runs. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,33 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - major
      - Not fixed yet. A run with 125 kOhm from each output to the common mode (0.5 pF reset at 16 MS/s) lowered f3dB by 7% (tt, code 30, tuning deck). The ADC interface (sample rate, track time, reset state) must be specified, and the cutoff checked with the switched load or the output buffered.
      - signoff/pending (switched_adc_load).
+   * - 15
+     - Core M's outputs stayed on the C_M plates during the preset, so its offset current flowed through the hold switches into the divider and moved the target. 1 uA from MON into MOP moved the plates by 5.2 mV (preset bench, tt), about 1.3% of V_target, and the chopper cannot cancel it because it acts only while integrating.
+     - major
+     - gc_calsw's output decode now includes PRESET, so core M's outputs leave the plates during the preset, and a switch shorts MOP to MON so that its offset current has a path of its own. The same 1 uA now moves the plates by 0.03 mV.
+     - preset_offset_current (preset bench, at most 0.2 mV at tt).
+   * - 16
+     - With VDDD off and VDDA up, the first stage of gc_lsup floated. Each shifter drew 48 to 118 uA from VDDA, and at 125 C and 3.6 V ENH came up high, which can enable the whole analog part.
+     - major
+     - With VDDD off, A is at VSS and a weak PMOS gated by A, fed from VDDA through two diode drops, lifts the latch's first node, so Y stays low. The diode drops keep that device in weak inversion while A is high. A 5 fF capacitor on the other latch node sets the state while VDDA ramps.
+     - lsup_vddd_off, lsup_vddd_off_hot, lsup_vddd_off_current, lsup_vddd_gated and lsup_delay (lshift bench).
+   * - 17
+     - gc_cal started its search from EN alone. With VDDA or VREF late, the comparator read low, every bit was kept, and code 63 froze with f3dB near 3.2 MHz.
+     - major
+     - gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM is inside 0.58 to 1.32 V. RDY is shifted down and ANDed with EN ahead of gc_cal's synchroniser, so the search starts only on a ready analog part. The datasheet gives the sequencing.
+     - f3db_vdda_late and f3db_vref_late (lpf bench with VDDA or VREF 3 us after EN), and the ready rows (ready bench).
+   * - 18
+     - The ota bench loaded gm_C's core without its second output set, which read 1.92 degrees of excess phase at ss_hot instead of 2.33.
+     - minor
+     - The ota bench loads GP and GN with gc_outpair as the filter does.
+     - ota_gm_phase.
+   * - 19
+     - Without a clock, neither core B0 nor core M joined node X to node Y, so the filter passed nothing while it drew its full current.
+     - minor
+     - Core B0 is enabled from EN and not SWAP, so an uncalibrated filter still filters at the DAC's reset code.
+     - gc_calsw and gc_master netlists; the lpf bench's test tone before the search ends.
+   * - 20
+     - DONE rose before the swap had settled, and the settling time was taken from a DC input whose level does not depend on the code.
+     - minor
+     - gc_cal holds SWAP for 24 cycles before DONE, and the time to ready is taken from the envelope of a 2 MHz test tone, whose size the cutoff sets.
+     - calibration_time (lpf bench prints t_done_us and t_ready_us).
