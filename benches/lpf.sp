@@ -8,12 +8,18 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 .param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
 
 * supplies and reference, either of them late by a given time after EN
-* VDDA rises over 20 ns, because a step from rest stalled ngspice's first step
-VVDDA vdda 0 dc {vdd} pwl(0 0 20n {vdda_late > 0 ? 0 : vdd} {0.5u + vdda_late} {vdda_late > 0 ? 0 : vdd}
-+ {0.7u + vdda_late} {vdd})
+* Each is a steady source with its power-up waveform in series. VDDA rises over
+* 20 ns, because a step from rest stalled ngspice's first step. While the found
+* state is forced the waveforms are zero, so the operating points (and the
+* transient operating point, which takes the waveforms at t = 0) see the steady
+* supplies that alter sets.
+VVDDA vdda_dc 0 dc {vdd}
+VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)} 20n {vdda_late > 0 ? -vdd*(1 - force) : 0}
++ {0.5u + vdda_late} {vdda_late > 0 ? -vdd*(1 - force) : 0} {0.7u + vdda_late} 0)
 VVDDD vddd 0 {vddd}
-VVREF vref_s 0 dc 1.2 pwl(0 {vref_late > 0 ? 0 : 1.2} {0.5u + vref_late} {vref_late > 0 ? 0 : 1.2}
-+ {0.7u + vref_late} 1.2)
+VVREF vref_dc 0 dc 1.2
+VRAMPR vref_s vref_dc dc 0 pwl(0 {vref_late > 0 ? -1.2*(1 - force) : 0} {0.5u + vref_late}
++ {vref_late > 0 ? -1.2*(1 - force) : 0} {0.7u + vref_late} 0)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -47,7 +53,17 @@ XDUT vdda vddd 0 vref en inp inn outp outn vcm
 + code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp rdy gc_analog
 
 * calibration logic through d_cosim
-AIN [rdy en cmp clk] [drdy den dcmp dclk] inbridge
+* the logic's inputs, held low while the found state is forced, so that the
+* logic cannot toggle between Newton's iterations of the operating point
+RBRDY rdy rdy_l {rlogic}
+RBEN en en_l {rlogic}
+RBCMP cmp cmp_l {rlogic}
+RBCLK clk clk_l {rlogic}
+RLRDY rdy_l 0 {rforce}
+RLEN en_l 0 {rforce}
+RLCMP cmp_l 0 {rforce}
+RLCLK clk_l 0 {rforce}
+AIN [rdy_l en_l cmp_l clk_l] [drdy den dcmp dclk] inbridge
 .model inbridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p
 ACAL [drdy den dcmp dclk] [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone] calcore
 .model calcore d_cosim simulation="$ROOT/build/cosim/gc_cal_cosim.so"
@@ -107,12 +123,8 @@ wrdata tran.txt vout v(done) ivdda v(preset) residual
 alterparam force=1
 alterparam codef=$&code
 reset
-* In many mismatch samples Newton, gmin stepping and source stepping all fail at this operating
-* point after the calibration transient; ngspice's last resort, a transient operating point, then
-* stopped on too small a step at its default 100 ns step. A 10 ns step over 20 us (bias start-up
-* is below 1.2 us) got 37 of 40 samples of one version through, though not all. Where Newton
-* converges, as at the typical corner, it is not used; where both were tried they gave the same
-* f3dB to six digits.
+* Where Newton and its stepping fail, the transient operating point takes over,
+* with 10 ns steps over 20 us; its default 100 ns step stopped on too small a step.
 optran 1 1 1 10n 20u 0
 save all
 ac dec 40 1k 100Meg

@@ -113,7 +113,14 @@ Adding sizing comments to gc_cmfb changed the lines that the CMFB polarity fault
 Transient operating point with too long a step
 -----------------------------------------------
 
-The logs of those samples showed Newton, gmin stepping and source stepping failing one after the other, and then ngspice's transient operating point stopping on too small a step. Its default step is 100 ns over 10 us. In one sample the same operating point converged in a session that had not run the calibration transient first, and after a 2 us transient followed by the AC analysis alone, but failed after the same 2 us transient followed by the deck's whole control block, so the failure depends on the session's history and not on the circuit alone; its cause inside ngspice was not found. The lpf deck now sets the transient operating point to 10 ns steps over 20 us (``optran 1 1 1 10n 20u 0``), which is longer than the bias start-up. Newton is still tried first; at the typical corner it converges and the figures did not move, and in a run that forced the transient operating point there the f3dB agreed to six digits. With it, 37 of 40 mismatch samples of the previous core ran every analysis (``signoff sim`` of lpf with ten samples at each corner), and 8 of 10 typical samples of the present core. The runs that still stop end in ngspice's transient operating point on too small a step, after Newton's iterates had turned to NaN; forcing the transient operating point from the start (``optran 0 0 0``) and Gear integration for it were tried on two such samples, and each still stopped at one of the frozen-code runs. On the same two samples, with the operating points alone, a 10 or 100 GOhm shunt, more gmin and source steps, and other pivot tolerances each left at least one sample stopping at -40 C and 3.6 V; the KLU solver got one of them through but has no .noise. This stays open.
+The logs of those samples showed Newton, gmin stepping and source stepping failing one after the other, and then ngspice's transient operating point stopping on too small a step. Its default step is 100 ns over 10 us. In one sample the same operating point converged in a session that had not run the calibration transient first, and after a 2 us transient followed by the AC analysis alone, but failed after the same 2 us transient followed by the deck's whole control block, so the failure depends on the session's history and not on the circuit alone; its cause inside ngspice was not found. The lpf deck now sets the transient operating point to 10 ns steps over 20 us (``optran 1 1 1 10n 20u 0``), which is longer than the bias start-up. Newton is still tried first; at the typical corner it converges and the figures did not move, and in a run that forced the transient operating point there the f3dB agreed to six digits. With it, 37 of 40 mismatch samples of the previous core ran every analysis (``signoff sim`` of lpf with ten samples at each corner), and 8 of 10 typical samples of the present core. The runs that still stop end in ngspice's transient operating point on too small a step, after Newton's iterates had turned to NaN; forcing the transient operating point from the start (``optran 0 0 0``) and Gear integration for it were tried on two such samples, and each still stopped at one of the frozen-code runs. On the same two samples, with the operating points alone, a 10 or 100 GOhm shunt, more gmin and source steps, and other pivot tolerances each left at least one sample stopping at -40 C and 3.6 V; the KLU solver got one of them through but has no .noise. The cause was then found in the bench, as the next note describes.
+
+Operating points of the forced-code runs, found
+-----------------------------------------------
+
+After gc_ready and the 20 ns VDDA ramp were added, every one of the ten typical samples stopped at an operating point of a forced-code run (``signoff sim`` of lpf with ten samples at tt, schematic). The kit's warnings that Newton's iterates drove the divider's rppd units beyond their vmax pointed at the divider first, so it was rebuilt from 18 instances instead of 96, with the two spans that set the ratio kept as equal units and each outer span as one long device. The ratio stayed exactly 8 at every resistor corner, but the runs failed as before, so the divider was put back.
+
+An operating point of one failing sample run on its own then showed two causes in the lpf deck. While the found state is forced, the logic under d_cosim still read RDY, EN, CMP and CLK through its bridges, and between Newton's iterations it switched, until ngspice gave up with "too many analog/event-driven solution alternations" at the RDY bridge. And the transient operating point, ngspice's last resort, takes each source's waveform at t = 0, where the power-up ramp of VDDA sits at 0 V, so it found the circuit off (0.14 uA from VDDA) or stopped on too small a step. The deck now holds the logic's inputs low while the state is forced, and gives VDDA and VREF as steady sources with their power-up waveforms in series, zero while the state is forced, so every operating point sees the supplies that ``alter`` sets. Sample 2, which had stopped, then ran every analysis, and the typical corner read 1.99568 MHz as before. The 1 TOhm shunt stays: without it, the nominal typical run failed two of its operating points before the transient operating point got through.
 
 Cutoff spread over mismatch
 ---------------------------
@@ -130,6 +137,11 @@ THD over mismatch
 -----------------
 
 The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. The mechanism was then measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, which is the core's third-order term (1.3% HD3) acting on the offset. The samples with the worst THD had 26 to 39 mV of differential offset at the output, which gm_C sees at its input. The output offset current of a core is 0.56 uA rms over 16 seeds, mostly from the squarers (0.73 uA rms with mismatch on them alone over eight seeds, against about 0.2 uA from each leg group), so the lever is again the squarers' length, which attempt 2 above showed to break the temperature compensation, or a lower third-order term in the core. The row is listed as unmet.
+
+Supply step at the start of the calibration transient
+------------------------------------------------------
+
+Once gc_ready was in the circuit, the lpf deck's VDDA still stepped to its full value at t = 0 under ``uic``, and 9 of 11 runs (``signoff sim`` of lpf at tt with ten samples, schematic) stopped at 0.16 ps with "timestep too small" at gc_ready's switched supply node. A 20 fF capacitor on that node got most samples through but stopped sample 8. The benches now raise VDDA over 20 ns, as a real supply does, and every sample ran; nothing in the circuit was changed for it.
 
 vlnggen output name
 -------------------

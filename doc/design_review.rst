@@ -80,8 +80,8 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 14
      - A switched ADC sampling capacitor that is reset between samples acts as a damping conductance of about 0.25 pF times the sample rate, which lowers f3dB by about 7% at 16 MS/s.
      - major
-     - Not fixed yet. A run with 125 kOhm from each output to the common mode (0.5 pF reset at 16 MS/s) lowered f3dB by 7% (tt, code 30, tuning deck). The ADC interface (sample rate, track time, reset state) must be specified, and the cutoff checked with the switched load or the output buffered.
-     - signoff/pending (switched_adc_load).
+     - The ADC interface is now specified: 16 MS/s, 0.5 pF a side, tracking for half of each period, not reset between samples. Each track start then takes C_s (V(t) - V(t - T/2)), about 0.6 uS at 2 MHz, so the lpf and tuning benches load each output with 0.5 pF and 1.64 MOhm to VCM. A resetting sampler takes 8 uS and lowers f3dB by about 7.8%, so the datasheet asks for a buffer or its own trim in that case.
+     - adc_load_equivalent (adcload bench: the real kit sampler clocked at 16 MHz against the equivalent load, at the same code).
    * - 15
      - Core M's outputs stayed on the C_M plates during the preset, so its offset current flowed through the hold switches into the divider and moved the target. 1 uA from MON into MOP moved the plates by 5.2 mV (preset bench, tt), about 1.3% of V_target, and the chopper cannot cancel it because it acts only while integrating.
      - major
