@@ -53,18 +53,11 @@ XDUT vdda vddd 0 vref en inp inn outp outn vcm
 + code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp rdy gc_analog
 
 * calibration logic through d_cosim
-* the logic's inputs, held low while the found state is forced, so that the
-* logic cannot toggle between Newton's iterations of the operating point
-RBRDY rdy rdy_l {rlogic}
-RBEN en en_l {rlogic}
-RBCMP cmp cmp_l {rlogic}
-RBCLK clk clk_l {rlogic}
-RLRDY rdy_l 0 {rforce}
-RLEN en_l 0 {rforce}
-RLCMP cmp_l 0 {rforce}
-RLCLK clk_l 0 {rforce}
-AIN [rdy_l en_l cmp_l clk_l] [drdy den dcmp dclk] inbridge
-.model inbridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=50p fall_delay=50p
+AIN [rdy en cmp clk] [drdy den dcmp dclk] inbridge
+* While the found state is forced, the thresholds lie above VDDD, so the logic reads every
+* input low and cannot switch between Newton's iterations of the operating point.
+.model inbridge adc_bridge in_low={0.3*vddd + 10*force} in_high={0.7*vddd + 10*force}
++ rise_delay=50p fall_delay=50p
 ACAL [drdy den dcmp dclk] [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone] calcore
 .model calcore d_cosim simulation="$ROOT/build/cosim/gc_cal_cosim.so"
 AOUT [dc5 dc4 dc3 dc2 dc1 dc0 dpre dchop dstb dswap dcal ddone]

@@ -53,7 +53,8 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE d_cosim and `vlnggen` | every simulation, and the logic through Verilator |
 | Verilator | the calibration logic inside ngspice |
 | IHP SG13G2 kit under `PDK_ROOT` | device models |
-| Python 3 with venv | measurements and plots (numpy, scipy, matplotlib and pytest are installed into `build/venv` from `requirements.txt`) |
+| Magic with the kit's tech files | draws gc_ota from `layout/gc_ota.tcl` |
+| Python 3 with venv | measurements, plots and the kit-rule scripts (numpy, scipy, matplotlib, pytest and klayout are installed into `build/venv` from `requirements.txt`) |
 
 Two commands do the whole set-up on a fresh machine:
 
@@ -62,17 +63,18 @@ make typical    # builds the logic and the Python environment, then runs the fil
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout`, `make extract`, `make model` and `make tuning` are not built yet and stop with a message.
+`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only) and runs the filter with the extracted core in every gm place at the typical corner. `make model` and `make tuning` are not built yet and stop with a message.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block; `gc_master`, `gc_biquad` and `gc_analog` are the levels above |
+| `layout/` | the Magic Tcl script that draws gc_ota from the kit's device generators |
 | `rtl/` | `gc_cal.sv`, the calibration sequencer, and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that take their figures |
-| `tools/` | measurements (`gcmeas.py`), the divider generator and the plot script |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the divider generator and the plot scripts |
+| `signoff/` | the configurations (`lpf.toml` for the filter, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | unit tests, test cases and planted faults |
 
