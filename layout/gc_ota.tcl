@@ -31,8 +31,8 @@ set devices {
     XMtail             tail           bias_p     VDDA           256    6     16
     XMfold_feed        fold_gate      bias_p     VDDA           32     6     2
     XMfold_diode       fold_gate      fold_gate  VSS            6      6     1
-    XMfold1            cell1          fold_gate  VSS            24     6     2
-    XMfold2            cell2          fold_gate  VSS            24     6     2
+    XMfold1            cell1          fold_gate  VSS            24     6     4
+    XMfold2            cell2          fold_gate  VSS            24     6     4
     XMin1              cell1          INN        tail           16     1     2
     XMin2              cell2          INP        tail           16     1     2
     XMix               ix_gate        ix_gate    VDDA           6.5    3     2
@@ -49,9 +49,9 @@ set devices {
     XMsquare_c2        square_drain2  cell2      VSS            2.6    1.5   1
     XMsquare_k2        GP2            vref       square_drain2  2.6    0.5   1
     XMp1_diode         p1_drain       GP1        VDDA           4.2    1.1   1
-    XMp1_cascode       GP1            VCASP      p1_drain       18     1     1
+    XMp1_cascode       GP1            VCASP      p1_drain       18     1     2
     XMp2_diode         p2_drain       GP2        VDDA           4.2    1.1   1
-    XMp2_cascode       GP2            VCASP      p2_drain       18     1     1
+    XMp2_cascode       GP2            VCASP      p2_drain       18     1     2
     XMp1_out           p1_out_drain   GP1        VDDA           4.2    1.1   1
     XMp1_out_cascode   OUTP           VCASP      p1_out_drain   18     1     1
     XMp2_out           p2_out_drain   GP2        VDDA           4.2    1.1   1
@@ -72,12 +72,17 @@ set devices {
 
 # Rows from the bottom: name, ring net, strip nets that face up, and the
 # devices from left to right. A braced group is one generated device whose
-# fingers share their strips; |NET gives the devices after it another ring
-# net; @ marks the point placed at x = 0 (else the row is centred); ~DEVICE
+# fingers share their strips, and -DEVICE turns a single device round. |NET
+# gives the devices after it another ring net, @ marks the point placed at
+# x = 0 (else the row is centred) and ^ aligns the row at its top. ~DEVICE
 # is a dummy of that device's finger size with every terminal on the ring
-# net, which LVS drops. The order of the rows puts GP (the PMOS stack and
-# the squarers) and the cell nodes (the core and input rows) each in a
-# single channel, because their capacitance sets most of gm's excess phase.
+# net, which LVS drops.
+# GP and the cell nodes each lie in one channel, reached by short rows from
+# both sides, because their capacitance sets most of gm's excess phase. The
+# fold sinks and the GP cascodes share their drain strips, which halves the
+# junction on those nodes. The references part the squarer halves, and the
+# I_X mirror order (common centroid, diode in the middle) and the turned
+# input-pair fingers keep every cell1 strip from facing a cell2 strip.
 set rows {
     nstack   VSS  {} {
         XMenable_n XMclamp_gn1 XMclamp_gn2
@@ -88,24 +93,24 @@ set rows {
         {XMn2_cascode XMn2_cascode XMn2_cascode}
         {XMn2_out_cascode XMn2_out_cascode XMn2_out_cascode}
     }
-    pstack   VDDA {GP1 GP2 vref IY} {
-        XMenable_p
-        XMp1_out_cascode XMp1_feed_cascode XMp1_cascode XMswitch_iy XMclamp_gp1
+    pstack   VDDA {GP1 GP2} {
+        ^ XMenable_p
+        XMp1_out_cascode XMp1_feed_cascode {XMp1_cascode XMp1_cascode} XMclamp_gp1
         ~XMp1_out XMp1_out XMp1_diode XMp1_feed @ XMp2_feed XMp2_diode XMp2_out ~XMp2_out
-        XMclamp_gp2 XMp2_cascode XMp2_feed_cascode XMp2_out_cascode
+        XMclamp_gp2 {XMp2_cascode XMp2_cascode} XMp2_feed_cascode XMp2_out_cascode
     }
-    core     VSS  {cell1 cell2 fold_gate square_drain1 square_drain2 vref_mid} {
-        XMclamp_vref ~XMref_top XMref_top XMref_bottom XMsquare_b1 XMsquare_b2 XMsquare_a1 @
-        XMsquare_a2 XMsquare_c1 XMsquare_c2 XMsquare_k1 XMsquare_k2 ~XMsquare_k2
-        XMclamp_fold ~XMfold1 {XMfold1 XMfold2} XMfold_diode {XMfold2 XMfold1} ~XMfold1
+    core     VSS  {cell1 cell2 square_drain1 square_drain2 vref vref_mid} {
+        ~XMsquare_b1 -XMsquare_b1 XMsquare_k1 {XMsquare_c1 XMsquare_a1} XMref_top @
+        XMref_bottom {XMsquare_a2 XMsquare_c2} -XMsquare_k2 XMsquare_b2 ~XMsquare_b2
+        |VDDA ~XMix1 {XMix1 XMix2} {XMix2 XMix} {XMix XMix1} {XMix1 XMix2} ~XMix1
     }
-    input    tail {tail ix_gate IX} {
-        ~XMin1 XMin1 XMin2 XMin2 XMin1 ~XMin1
-        |VDDA XMswitch_ix XMclamp_ix @
-        ~XMix1 XMix1 XMix2 XMix XMix1 XMix2 XMix XMix2 XMix1 ~XMix1
+    input    VSS  {tail fold_gate vref} {
+        XMclamp_vref XMclamp_fold ~XMfold1 {XMfold1 XMfold1 XMfold2 XMfold2} @ XMfold_diode
+        {XMfold2 XMfold2 XMfold1 XMfold1} ~XMfold1
+        |tail ~XMin1 XMin1 -XMin2 XMin2 -XMin1 ~XMin1
     }
     bias_a   VDDA {bias_p} {
-        XMswitch_ib XMclamp_bias
+        XMswitch_iy XMswitch_ix XMclamp_ix XMswitch_ib XMclamp_bias
         ~XMtail {XMtail XMtail} {XMtail XMtail} {XMbias XMfold_feed}
         {XMtail XMtail} {XMtail XMtail} ~XMtail
     }
@@ -113,6 +118,15 @@ set rows {
         ~XMtail {XMtail XMtail} {XMtail XMtail} {XMfold_feed XMbias}
         {XMtail XMtail} {XMtail XMtail} ~XMtail
     }
+}
+
+# Devices with their gate contacts at the bottom, so that their gates join
+# the channel below: the PMOS cascodes, clamps and inverter keep VCASP and
+# EN out of the GP channel, and the I_X mirror keeps ix_gate off the cell
+# nodes.
+set flipped {
+    XMenable_p XMclamp_gp1 XMclamp_gp2 XMp1_cascode XMp2_cascode XMp1_out_cascode
+    XMp2_out_cascode XMp1_feed_cascode XMp2_feed_cascode XMix XMix1 XMix2
 }
 
 # Ports in the order of the schematic
@@ -142,8 +156,8 @@ proc check_schematic {path} {
     foreach {row ring up tokens} $rows {
         foreach token $tokens {
             if {[string index $token 0] eq "|"} {set ring [string range $token 1 end]}
-            if {[string index $token 0] in {~ | @}} continue
-            foreach device $token {
+            if {[string index $token 0] in {~ | @ ^}} continue
+            foreach device [string trimleft $token -] {
                 incr count($device)
                 set body($device) $ring
             }
@@ -183,6 +197,7 @@ proc check_schematic {path} {
         exit 1
     }
 }
+
 # Paint a rectangle in um
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -199,21 +214,17 @@ proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
-
 # Place one generated device with its ring's lower left corner at x y
-# A group of fingers shares its diffusion strips; each finger has its own
-# gate contact on top, so drains and sources leave downwards. Each strip
-# gets a short via1 patch at the end where its stub leaves, or none when
-# tied to the ring, and the ring stands off the device. Full-length via
-# stripes and a close ring add about 3 fF to an 18 um drain.
-proc group {name type width length x y ends} {
+# A group of fingers shares its diffusion strips, and each finger has its
+# own gate contact, on top or, when flipped, at the bottom. Each strip gets
+# a short via1 patch at the end where its stub leaves, or none when tied to
+# the ring, and the ring stands off the device. Full-length via stripes and
+# a close ring add about 3 fF to an 18 um drain.
+proc group {name type width length x y ends flip} {
     set patch [expr {min(100.0, 60.0 / ($width - 0.15))}]
     set vias {}
     foreach key {viadrn viasrc} parity {0 1} {
-        set kinds {}
-        foreach facing $ends index [lsearch -all $ends *] {
-            if {$index % 2 == $parity && $facing ni $kinds} {lappend kinds $facing}
-        }
+        set kinds [lsort -unique [lmap facing $ends index [lsearch -all $ends *] {expr {$index % 2 == $parity ? $facing : [continue]}}]]
         set value 0
         if {"up" in $kinds && "down" in $kinds} {
             set value 100
@@ -227,9 +238,8 @@ proc group {name type width length x y ends} {
     set fingers [expr {[llength $ends] - 1}]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$type $name w $width l $length nf $fingers m 1 guard 1 \
-        topc 1 botc 0 conn_gates 0 set_x_to_guard 0.8 set_y_to_guard 0.6 {*}$vias
-    set def [instance list celldef $name]
-    load $def
+        topc [expr {!$flip}] botc $flip conn_gates 0 set_x_to_guard 0.8 set_y_to_guard 0.6 {*}$vias
+    load [instance list celldef $name]
     lassign [property FIXED_BBOX] fx1 fy1 fx2 fy2
     box -1000um -1000um 1000um 1000um
     select area
@@ -253,14 +263,17 @@ proc group {name type width length x y ends} {
         set strips {}
         for {set k 0} {$k <= $fingers} {incr k} {lappend strips [list [grid [expr {$sx + $k * $step}]] $sy]}
     }
-    return [dict create gates $gates strips $strips width $width length $length \
+    return [dict create gates $gates strips $strips width $width length $length flip $flip \
         ring [list $x $y [grid [expr {$x + $fx2 - $fx1}]] [grid [expr {$y + $fy2 - $fy1}]]]]
 }
 
 # Give the strip nets of a group, each finger sharing one strip with the next
+# Fingers share their drains where they can, to keep the drain junction small.
 proc chain {devices} {
     lassign [lookup [lindex $devices 0]] drain - source
-    foreach start [list [list $drain $source] [list $source $drain]] {
+    set starts [list [list $drain $source] [list $source $drain]]
+    if {[llength $devices] > 1} {set starts [lreverse $starts]}
+    foreach start $starts {
         set strips $start
         foreach device [lrange $devices 1 end] {
             lassign [lookup $device] drain - source
@@ -278,12 +291,6 @@ proc chain {devices} {
     error "the fingers $devices share no strips"
 }
 
-# Tell where a strip's net goes: tied to the ring, up or down
-proc facing {net ring up} {
-    if {$net eq $ring && $net in {VDDA VSS}} {return tie}
-    return [expr {$net in $up ? "up" : "down"}]
-}
-
 # Move placed groups and their recorded points
 proc shift {members dx dy} {
     global placed
@@ -293,12 +300,9 @@ proc shift {members dx dy} {
         move e ${dx}um
         move n ${dy}um
         foreach key {gates strips} {
-            set moved {}
-            foreach point [dict get $placed($inst) $key] {
-                lassign $point px py
-                lappend moved [list [grid [expr {$px + $dx}]] [grid [expr {$py + $dy}]]]
-            }
-            dict set placed($inst) $key $moved
+            dict set placed($inst) $key [lmap point [dict get $placed($inst) $key] {
+                list [grid [expr {[lindex $point 0] + $dx}]] [grid [expr {[lindex $point 1] + $dy}]]
+            }]
         }
         lassign [dict get $placed($inst) ring] x1 y1 x2 y2
         dict set placed($inst) ring [list [grid [expr {$x1 + $dx}]] [grid [expr {$y1 + $dy}]] [grid [expr {$x2 + $dx}]] [grid [expr {$y2 + $dy}]]]
@@ -317,38 +321,13 @@ proc lookup {name} {
 
 # Rank a net by its side: 1 for side 1, 3 for side 2, 2 for neither
 proc side {net} {
-    set digits [regsub -all {[^0-9]} [lindex [split $net /] 0] ""]
+    set digits [regsub -all {[^0-9]} $net ""]
     return [expr {$digits eq "1" ? 1 : $digits eq "2" ? 3 : 2}]
 }
 
 # Order nets by side
 proc arrange {nets} {
     return [lsort -command {apply {{a b} {expr {[side $a] - [side $b]}}}} $nets]
-}
-
-# Leave a free track between side 1 and side 2 nets
-proc spread {nets} {
-    set result {}
-    foreach net $nets {
-        set last [lindex $result end]
-        if {$last ne "" && [side $last] != 2 && [side $net] != 2 && [side $last] != [side $net]} {
-            lappend result ""
-        }
-        lappend result $net
-    }
-    return $result
-}
-
-# List every order of a short list
-proc orders {items} {
-    if {[llength $items] < 2} {return [list $items]}
-    set result {}
-    foreach item $items {
-        foreach rest [orders [lsearch -all -inline -exact -not $items $item]] {
-            lappend result [concat [list $item] $rest]
-        }
-    }
-    return $result
 }
 
 # Give the clearance between the ring centre lines of neighbouring rows
@@ -374,8 +353,8 @@ foreach {row ring up tokens} $rows {
     set centre ""
     set k 0
     foreach token $tokens {
-        if {$token eq "@"} {
-            set centre [expr {$x - ($gap + 0.3) / 2}]
+        if {$token in {@ ^}} {
+            if {$token eq "@"} {set centre [expr {$x - ($gap + 0.3) / 2}]}
             continue
         }
         if {[string index $token 0] eq "|"} {
@@ -390,15 +369,17 @@ foreach {row ring up tokens} $rows {
             set fingers [list $token]
             set strips [list $ring $ring]
             set gatenets [list $ring]
+            set ends {tie tie}
         } else {
-            set fingers $token
+            set fingers [string trimleft $token -]
             lassign [lookup [lindex $fingers 0]] - - - width length
             set strips [chain $fingers]
+            if {[string index $token 0] eq "-"} {set strips [lreverse $strips]}
             set gatenets [lmap device $fingers {lindex [lookup $device] 1}]
+            set ends [lmap net $strips {expr {$net eq $ring && $net in {VDDA VSS} ? "tie" : $net in $up ? "up" : "down"}}]
         }
-        set ends [lmap net $strips {facing $net $ring $up}]
-        if {[string index $token 0] eq "~"} {set ends {tie tie}}
-        set placed($inst) [group $inst $type $width $length $x 0 $ends]
+        set flip [expr {[string trimleft [lindex $fingers 0] ~] in $flipped}]
+        set placed($inst) [group $inst $type $width $length $x 0 $ends $flip]
         dict set placed($inst) fingers $fingers
         dict set placed($inst) stripnets $strips
         dict set placed($inst) gatenets $gatenets
@@ -413,168 +394,213 @@ foreach {row ring up tokens} $rows {
     set rowmembers($r) $members
     set rowrings($r) $rings
     set rowup($r) $up
-    set height 0
-    foreach inst $members {
-        set height [expr {max($height, [lindex [dict get $placed($inst) ring] 3])}]
-    }
+    set height [tcl::mathfunc::max {*}[lmap inst $members {lindex [dict get $placed($inst) ring] 3}]]
     set rowheight($r) $height
+    set rowtie($r) 0
+    if {"^" in $tokens} {
+        foreach inst $members {
+            shift $inst 0 [grid [expr {$height - [lindex [dict get $placed($inst) ring] 3]}]]
+        }
+        set rowtie($r) $height
+    }
     incr r
 }
 set nrows $r
 puts "gc_ota: placed [array size placed] generated devices in $nrows rows"
 
 # Collect the stubs
-# Gates go up to channel r + 1. A strip goes up when its net is in the
-# row's up list, which only an outer strip can do, else down to channel r.
-# A strip on a supply ring is tied to the ring in metal1 instead; the tail
-# ring of the input pair is a signal, so its strips get both.
+# Gates go to the channel on their contact side, up to channel r + 1 or
+# down to channel r. A strip goes up when its net is in the row's up list,
+# else down, and an inner strip can't leave on the gate side. A strip on a
+# supply ring is tied to the ring in metal1 instead. The tail ring of the
+# input pair is a signal, so its strips get both.
 set stubs {}
 for {set r 0} {$r < $nrows} {incr r} {
-    foreach channel [list $r [expr {$r + 1}]] {
-        foreach group {below above} {
-            if {![info exists nets($channel,$group)]} {set nets($channel,$group) {}}
-        }
-    }
     foreach inst $rowmembers($r) {
         set ring [dict get $placed($inst) body]
-        set last [llength [dict get $placed($inst) gatenets]]
-        foreach net [dict get $placed($inst) gatenets] index [lsearch -all [dict get $placed($inst) gatenets] *] {
-            if {$net eq $ring} continue
-            lappend stubs [list $inst gates $index $net [expr {$r + 1}] below]
-            if {$net ni $nets([expr {$r + 1}],below)} {lappend nets([expr {$r + 1}],below) $net}
+        set flip [dict get $placed($inst) flip]
+        set gatenets [dict get $placed($inst) gatenets]
+        set stripnets [dict get $placed($inst) stripnets]
+        foreach net $gatenets index [lsearch -all $gatenets *] {
+            if {$net ne $ring} {lappend stubs [list $inst gates $index $net [expr {$flip ? $r : $r + 1}] [expr {$flip ? "above" : "below"}]]}
         }
-        foreach net [dict get $placed($inst) stripnets] index [lsearch -all [dict get $placed($inst) stripnets] *] {
+        foreach net $stripnets index [lsearch -all $stripnets *] {
             if {$net in {VDDA VSS} && $net ne $ring} {error "$inst has $net off its ring"}
             if {$net eq $ring && ($net in {VDDA VSS} || [string match ~* [dict get $placed($inst) fingers]])} continue
-            if {$net in $rowup($r)} {
-                if {$index != 0 && $index != $last} {error "$inst: an inner strip of $net can't face up"}
-                set channel [expr {$r + 1}]
-                set group below
-            } else {
-                set channel $r
-                set group above
-            }
-            lappend stubs [list $inst strips $index $net $channel $group]
-            if {$net ni $nets($channel,$group)} {lappend nets($channel,$group) $net}
+            set up [expr {$net in $rowup($r)}]
+            if {$up != $flip && $index != 0 && $index != [llength $gatenets]} {error "$inst: an inner strip of $net can't leave on the gate side"}
+            lappend stubs [list $inst strips $index $net [expr {$up ? $r + 1 : $r}] [expr {$up ? "below" : "above"}]]
         }
     }
 }
+for {set c 0} {$c <= $nrows} {incr c} {
+    set nets($c,below) {}
+    set nets($c,above) {}
+}
+foreach stub $stubs {
+    lassign $stub inst kind index net channel group
+    if {$net ni $nets($channel,$group)} {lappend nets($channel,$group) $net}
+}
 
-# Give the x of a stub: an outer strip going up sits 20 nm outwards, clear
-# of the gate contact pad beside it
+# Give the x of a stub: an outer strip leaving on the gate side sits 20 nm
+# outwards, clear of the gate contact pad beside it
 proc stubx {inst kind index group} {
     global placed
     set x [lindex [dict get $placed($inst) $kind] $index 0]
-    if {$kind eq "strips" && $group eq "below"} {
+    if {$kind eq "strips" && ($group eq "below") != [dict get $placed($inst) flip]} {
         set x [expr {$index == 0 ? $x - 0.02 : $x + 0.02}]
     }
     return $x
 }
 
-# Order the tracks of each channel
-# Differential nets sit next to the row that reaches them, so their stubs
-# stay short, and the quiet nets (bias lines, enables, references)
-# lie further out. Nets reached from both rows share one track. An order
-# is taken only if no stub from below crosses or crowds a stub from above
-# in metal2; where no order is free, the upper row is nudged sideways, and
-# failing that each side gets its own track of the net, which the trunk
-# joins.
-proc crossing {c order} {
-    global stubs
+# List each channel's stubs as net, side of the channel and x
+proc collect {} {
+    global stubs chanstubs nrows
+    for {set c 0} {$c <= $nrows} {incr c} {set chanstubs($c) {}}
     foreach stub $stubs {
         lassign $stub inst kind index net channel group
-        if {$channel != $c || $group ne "below"} continue
-        set reach [lsearch -exact $order $net/below]
-        if {$reach < 0} {set reach [lsearch -exact $order $net]}
-        foreach other $stubs {
-            lassign $other oinst okind oindex onet ochannel ogroup
-            if {$ochannel != $c || $ogroup ne "above"} continue
-            set start [lsearch -exact $order $onet/above]
-            if {$start < 0} {set start [lsearch -exact $order $onet]}
-            set apart [expr {abs([stubx $inst $kind $index $group] - [stubx $oinst $okind $oindex $ogroup])}]
-            if {$start <= $reach && $apart < 0.45 && ($onet ne $net || $apart > 0.001)} {return 1}
-        }
+        lappend chanstubs($channel) $net $group [stubx $inst $kind $index $group]
     }
-    return 0
 }
+collect
 
-# Pick the quiet nets or the differential ones
-proc quiet {nets} {
-    return [lmap net $nets {expr {[side $net] == 2 ? $net : [continue]}}]
-}
-proc loud {nets} {
-    return [lmap net $nets {expr {[side $net] != 2 ? $net : [continue]}}]
-}
-
-# Find an order of a channel's tracks, or split its shared nets
-proc order_channel {c split} {
-    global nets
-    set shared [lmap net $nets($c,below) {expr {$net in $nets($c,above) ? $net : [continue]}}]
-    set lower [arrange [lmap net $nets($c,below) {expr {$net in $shared ? [continue] : $net}}]]
-    set upper [arrange [lmap net $nets($c,above) {expr {$net in $shared ? [continue] : $net}}]]
-    if {$split} {
-        set lower [arrange [concat $lower [lmap net $shared {string cat $net /below}]]]
-        set upper [arrange [concat [lmap net $shared {string cat $net /above}] $upper]]
-        return [spread [concat [loud $lower] [quiet $lower] [quiet $upper] [loud $upper]]]
-    }
-    foreach middle [orders [arrange $shared]] {
-        foreach candidate [list \
-                [concat [loud $lower] $middle [quiet $lower] [quiet $upper] [loud $upper]] \
-                [concat [loud $lower] [quiet $lower] $middle [quiet $upper] [loud $upper]]] {
-            set order [spread $candidate]
-            if {![crossing $c $order]} {return $order}
-        }
-    }
-    return ""
-}
-
-# Nudge the upper row sideways, by up to 3 um, until the channel has an order
+# Place a metal4 trunk for each net on more than one channel
+# A trunk starts at the median of its stubs and steps aside from the trunks
+# already placed over the same channels.
 for {set c 0} {$c <= $nrows} {incr c} {
-    set order [order_channel $c 0]
-    foreach dx {0.3 -0.6 0.9 -1.2 1.5 -1.8 2.1 -2.4 2.7 -3.0} {
-        if {$order ne "" || $c == 0 || $c == $nrows} break
-        shift $rowmembers($c) $dx 0
-        set order [order_channel $c 0]
+    foreach net [lsort -unique [concat $nets($c,below) $nets($c,above)]] {lappend netchannels($net) $c}
+}
+set trunks {}
+foreach net [lsort [array names netchannels]] {
+    if {[llength $netchannels($net)] < 2} continue
+    set c1 [lindex $netchannels($net) 0]
+    set c2 [lindex $netchannels($net) end]
+    set xs {}
+    foreach {other group x} [concat {*}[lmap c $netchannels($net) {set chanstubs($c)}]] {
+        if {$other eq $net} {lappend xs $x}
     }
-    if {$order eq ""} {set order [order_channel $c 1]}
-    set tracks($c) $order
+    set xs [lsort -real $xs]
+    set start [grid [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.1) * 0.1}]]
+    for {set step 0} {1} {incr step} {
+        set x [grid [expr {$start + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
+        set free 1
+        foreach {other ox oc1 oc2} $trunks {
+            if {abs($x - $ox) < $spacing - 0.01 && $c1 <= $oc2 && $c2 >= $oc1} {set free 0}
+        }
+        if {$free} break
+    }
+    lappend trunks $net $x $c1 $c2
+    set trunkx($net) $x
+}
+
+# Give the span of a net's track in a channel
+proc span {c net} {
+    global chanstubs trunkx
+    set xs [lmap {other group x} $chanstubs($c) {expr {$other eq $net ? $x : [continue]}}]
+    if {[info exists trunkx($net)]} {lappend xs $trunkx($net)}
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    return [list $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.16, $x1 + 0.6)}]]
+}
+
+# Tell whether a net may go on track s of a channel
+# It must clear the track's nets by 0.5 um and leave a track free to a net
+# of the other side that runs beside it for more than 3 um.
+proc fits {c net s slots} {
+    lassign [span $c $net] x1 x2
+    foreach k [list [expr {$s - 1}] $s [expr {$s + 1}]] {
+        foreach other [lindex $slots $k] {
+            lassign [span $c $other] ox1 ox2
+            if {$k == $s && $x1 < $ox2 + 0.5 && $x2 > $ox1 - 0.5} {return 0}
+            if {$k != $s && [side $net] * [side $other] == 3 && min($x2, $ox2) - max($x1, $ox1) > 3} {return 0}
+        }
+    }
+    return 1
+}
+
+# Pack a channel's nets onto as few tracks as it needs, or give none
+# A stub from below must end under every stub from above that lies within
+# 0.45 um of it in metal2, so its net takes a lower track. Otherwise the
+# differential nets sit next to the row that reaches them, the nets reached
+# from both rows between them and the quiet nets further out. A quiet net
+# from below takes the lowest track it fits, often the free track between
+# the two sides, and the enables come last.
+proc pack {c} {
+    global nets chanstubs
+    set enables [lmap net {EN enable_n} {expr {$net in [concat $nets($c,below) $nets($c,above)] ? $net : [continue]}}]
+    set shared [lmap net $nets($c,below) {expr {$net in $nets($c,above) && $net ni $enables ? $net : [continue]}}]
+    set lower [lmap net $nets($c,below) {expr {$net in [concat $shared $enables] ? [continue] : $net}}]
+    set upper [lmap net $nets($c,above) {expr {$net in [concat $shared $enables] ? [continue] : $net}}]
+    set low [lmap net $lower {expr {[side $net] == 2 ? $net : [continue]}}]
+    set order [concat [arrange [lmap net $lower {expr {[side $net] != 2 ? $net : [continue]}}]] [arrange $shared] \
+        [lmap net $upper {expr {[side $net] == 2 ? $net : [continue]}}] \
+        [arrange [lmap net $upper {expr {[side $net] != 2 ? $net : [continue]}}]] $low $enables]
+    foreach net $order {dict set under $net {}}
+    foreach {net group x} $chanstubs($c) {
+        foreach {other ogroup ox} $chanstubs($c) {
+            set apart [expr {abs($x - $ox)}]
+            if {$group ne "below" || $ogroup ne "above" || $apart >= 0.45} continue
+            if {$other eq $net && $apart > 0.001} {return ""}
+            if {$other ne $net} {dict lappend under $other $net}
+        }
+    }
+    set slots {}
+    set slot [dict create]
+    while {[dict size $slot] < [llength $order]} {
+
+        # Take the first net left, or else the first net that must lie under it
+        set net [lindex [lmap n $order {expr {[dict exists $slot $n] ? [continue] : $n}}] 0]
+        set path {}
+        while {[set wait [lmap n [dict get $under $net] {expr {[dict exists $slot $n] ? [continue] : $n}}]] ne ""} {
+            if {$net in $path} {return ""}
+            lappend path $net
+            set net [lindex $wait 0]
+        }
+        set s [expr {$net in $low ? 0 : max(0, [llength $slots] - 1)}]
+        foreach n [dict get $under $net] {set s [expr {max($s, [dict get $slot $n] + 1)}]}
+        while {![fits $c $net $s $slots]} {incr s}
+        while {[llength $slots] <= $s} {lappend slots {}}
+        lset slots $s [concat [lindex $slots $s] [list $net]]
+        dict set slot $net $s
+    }
+    return $slots
+}
+
+# Pack the channels, nudging the upper row sideways by up to 3 um where its
+# stubs leave no order
+for {set c 0} {$c <= $nrows} {incr c} {
+    set tracks($c) [pack $c]
+    foreach dx {0.3 -0.6 0.9 -1.2 1.5 -1.8 2.1 -2.4 2.7 -3.0} {
+        if {$tracks($c) ne "" || $c == 0 || $c == $nrows} break
+        shift $rowmembers($c) $dx 0
+        collect
+        set tracks($c) [pack $c]
+    }
+    if {$tracks($c) eq ""} {error "channel $c has no free order of its tracks"}
 }
 
 # Stack the rows with their channels between them
+# Channel 0 lies under the array, so its tracks end 0.7 um below row 0.
 set y 0
-for {set r 0} {$r < $nrows} {incr r} {
-    if {$r > 0} {
-        set count [llength $tracks($r)]
-        set height [expr {$count ? 2 * $edge + ($count - 1) * $pitch : 0}]
+for {set r 0} {$r <= $nrows} {incr r} {
+    set count [llength $tracks($r)]
+    set height [expr {$count ? 2 * $edge + ($count - 1) * $pitch : 0}]
+    if {$r > 0 && $r < $nrows} {
         foreach lower $rowrings([expr {$r - 1}]) {
-            foreach upper $rowrings($r) {
-                set height [expr {max($height, [clearance $lower $upper])}]
-            }
+            foreach upper $rowrings($r) {set height [expr {max($height, [clearance $lower $upper])}]}
         }
-        set k 0
-        foreach net $tracks($r) {
-            if {$net ne ""} {set tracky($r,$net) [grid [expr {$y + $edge + $k * $pitch}]]}
-            incr k
-        }
-        set y [grid [expr {$y + $height}]]
     }
+    set base [expr {$r ? $y + $edge : -$edge - ($count - 1) * $pitch}]
+    foreach track $tracks($r) index [lsearch -all $tracks($r) *] {
+        foreach net $track {set tracky($r,$net) [grid [expr {$base + $index * $pitch}]]}
+    }
+    if {$r == $nrows} break
+    if {$r > 0} {set y [grid [expr {$y + $height}]]}
     shift $rowmembers($r) 0 $y
     set rowbottom($r) $y
     set y [grid [expr {$y + $rowheight($r)}]]
 }
-set k 0
-foreach net [lreverse $tracks(0)] {
-    if {$net ne ""} {set tracky(0,$net) [grid [expr {-$edge - $k * $pitch}]]}
-    incr k
-}
-set k 0
-foreach net $tracks($nrows) {
-    if {$net ne ""} {set tracky($nrows,$net) [grid [expr {$y + $edge + $k * $pitch}]]}
-    incr k
-}
 foreach key [array names tracky] {
-    lassign [split $key ,] channel net
-    lappend nettracks([lindex [split $net /] 0]) $channel,$net
+    lappend nettracks([lindex [split $key ,] 1]) $key
     set trackx($key) {}
 }
 
@@ -588,60 +614,41 @@ foreach stub $stubs {
         set reach [expr {max(0, ([dict get $placed($inst) width] - 0.15) / 2 - 0.3)}]
         set y [expr {$group eq "above" ? $y - $reach : $y + $reach}]
     }
-    set key $channel,$net
-    if {![info exists tracky($key)]} {set key $channel,$net/$group}
-    set ty $tracky($key)
+    set ty $tracky($channel,$net)
     rect m2 [expr {$x - 0.1}] [expr {min($y, $ty - 0.16)}] [expr {$x + 0.1}] [expr {max($y, $ty + 0.16)}]
     via via2 $x $ty
-    lappend trackx($key) $x
+    lappend trackx($channel,$net) $x
 }
 
 # Tie ring-net strips and dummy gates to the ring
-# Short dummy gates get their pad grown to the metal2 minimum area.
+# Strips reach the ring away from the gate contacts and dummy gates towards
+# them. Short dummy gates get their pad grown to the metal2 minimum area.
 foreach inst [array names placed] {
     set ring [dict get $placed($inst) body]
+    set flip [dict get $placed($inst) flip]
     lassign [dict get $placed($inst) ring] rx1 ry1 rx2 ry2
     foreach net [dict get $placed($inst) gatenets] point [dict get $placed($inst) gates] {
         if {$net ne $ring} continue
         lassign $point gx gy
-        rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] $ry2
+        set end [expr {$flip ? $ry1 : $ry2}]
+        rect m1 [expr {$gx - 0.1}] [expr {min($gy, $end)}] [expr {$gx + 0.1}] [expr {max($gy, $end)}]
         if {[dict get $placed($inst) length] < 0.8} {
-            rect m2 [expr {$gx - 0.14}] $gy [expr {$gx + 0.14}] [expr {$gy + 0.45}]
+            set pad [expr {$flip ? $gy - 0.45 : $gy + 0.45}]
+            rect m2 [expr {$gx - 0.14}] [expr {min($gy, $pad)}] [expr {$gx + 0.14}] [expr {max($gy, $pad)}]
         }
     }
     foreach net [dict get $placed($inst) stripnets] point [dict get $placed($inst) strips] {
         if {$net ne $ring} continue
         lassign $point sx sy
-        rect m1 [expr {$sx - 0.08}] $ry1 [expr {$sx + 0.08}] $sy
+        set end [expr {$flip ? $ry2 : $ry1}]
+        rect m1 [expr {$sx - 0.08}] [expr {min($sy, $end)}] [expr {$sx + 0.08}] [expr {max($sy, $end)}]
     }
 }
 
-# Join each net's tracks with a metal4 trunk
-# A trunk starts at the median of its stubs and steps aside from the trunks
-# already placed over the same span.
-set trunks {}
-foreach net [lsort [array names nettracks]] {
-    if {[llength $nettracks($net)] < 2} continue
-    set ys {}
-    set xs {}
-    foreach key $nettracks($net) {
-        lappend ys $tracky($key)
-        set xs [concat $xs $trackx($key)]
-    }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    set xs [lsort -real $xs]
-    set start [grid [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.1) * 0.1}]]
-    for {set step 0} {1} {incr step} {
-        set x [grid [expr {$start + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]]
-        set free 1
-        foreach {other ox oy1 oy2} $trunks {
-            if {abs($x - $ox) < $spacing - 0.01 && $y1 < $oy2 + 1 && $y2 > $oy1 - 1} {set free 0; break}
-        }
-        if {$free} break
-    }
-    lappend trunks $net $x $y1 $y2
-    rect m4 [expr {$x - $half}] [expr {$y1 - 0.16}] [expr {$x + $half}] [expr {$y2 + 0.16}]
+# Draw the trunks
+foreach {net x c1 c2} $trunks {
+    set ys [lmap key $nettracks($net) {set tracky($key)}]
+    rect m4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
     foreach key $nettracks($net) {
         via via3 $x $tracky($key)
         lappend trackx($key) $x
@@ -651,26 +658,19 @@ foreach net [lsort [array names nettracks]] {
 # Draw the metal3 tracks
 foreach key [array names tracky] {
     set xs [lsort -real $trackx($key)]
-    set ty $tracky($key)
     set x1 [expr {[lindex $xs 0] - 0.16}]
     set x2 [expr {max([lindex $xs end] + 0.16, $x1 + 0.6)}]
-    rect m3 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+    rect m3 $x1 [expr {$tracky($key) - $half}] $x2 [expr {$tracky($key) + $half}]
 }
 
 # Tie the rings of each row together and to the supply trunks
-# The supplies run in metal2 on the right of the array.
-set right 0
+# The supplies run in metal2, VSS on the left of the array and VDDA on the
+# right, so a row's VSS ring must come first and its VDDA ring last.
+set rings [concat {*}[lmap inst [array names placed] {dict get $placed($inst) ring}]]
+set supplyx(VSS) [grid [expr {[tcl::mathfunc::min {*}[lmap {x1 y1 x2 y2} $rings {set x1}]] - 1.5}]]
+set supplyx(VDDA) [grid [expr {[tcl::mathfunc::max {*}[lmap {x1 y1 x2 y2} $rings {set x2}]] + 1.5}]]
 for {set r 0} {$r < $nrows} {incr r} {
-    set right [expr {max($right, [lindex [dict get $placed([lindex $rowmembers($r) end]) ring] 2])}]
-}
-set supplyx(VSS) [grid [expr {$right + 1.5}]]
-set supplyx(VDDA) [grid [expr {$right + 3.5}]]
-foreach net {VSS VDDA} {
-    set supplyy1($net) 1e9
-    set supplyy2($net) -1e9
-}
-for {set r 0} {$r < $nrows} {incr r} {
-    set y $rowbottom($r)
+    set y [expr {$rowbottom($r) + $rowtie($r)}]
     set segments {}
     foreach inst $rowmembers($r) {
         lassign [dict get $placed($inst) ring] x1 - x2
@@ -685,32 +685,27 @@ for {set r 0} {$r < $nrows} {incr r} {
         lassign $segment ring x1 x2
         rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
         if {$ring ni {VSS VDDA}} continue
-        if {$segment ne [lindex $segments end]} {error "row $r: the $ring ring is not the last on the right"}
         set sx $supplyx($ring)
-        rect m1 $x2 [expr {$y - 0.15}] [expr {$sx + 0.5}] [expr {$y + 0.15}]
-        foreach dx {-0.25 0.25} {
-            via via1 [expr {$sx + $dx}] $y
-        }
-        set supplyy1($ring) [expr {min($supplyy1($ring), $y)}]
-        set supplyy2($ring) [expr {max($supplyy2($ring), $y)}]
+        if {$segment ne [lindex $segments [expr {$ring eq "VSS" ? 0 : "end"}]]} {error "row $r: the $ring ring is not at its supply's end"}
+        set from [expr {$ring eq "VSS" ? $sx - 0.5 : $x2}]
+        rect m1 $from [expr {$y - 0.15}] [expr {$ring eq "VSS" ? $x1 : $sx + 0.5}] [expr {$y + 0.15}]
+        foreach dx {-0.25 0.25} {via via1 [expr {$sx + $dx}] $y}
+        lappend supplyy($ring) $y
     }
 }
 foreach net {VSS VDDA} {
-    rect m2 [expr {$supplyx($net) - 0.5}] [expr {$supplyy1($net) - 0.5}] [expr {$supplyx($net) + 0.5}] [expr {$supplyy2($net) + 0.5}]
+    set supplyy($net) [lsort -real $supplyy($net)]
+    rect m2 [expr {$supplyx($net) - 0.5}] [expr {[lindex $supplyy($net) 0] - 0.5}] [expr {$supplyx($net) + 0.5}] [expr {[lindex $supplyy($net) end] + 0.5}]
 }
 
 # Label the ports on metal
 set index 1
 foreach net $ports {
     if {$net in {VSS VDDA}} {
-        set x $supplyx($net)
-        set y $supplyy1($net)
-        set layer m2
+        lassign [list $supplyx($net) [lindex $supplyy($net) 0] m2] x y layer
     } else {
         set key [lindex $nettracks($net) 0]
-        set x [lindex [lsort -real $trackx($key)] 0]
-        set y $tracky($key)
-        set layer m3
+        lassign [list [lindex [lsort -real $trackx($key)] 0] $tracky($key) m3] x y layer
     }
     box ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
