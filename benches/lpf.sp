@@ -12,14 +12,15 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 * 20 ns, because a step from rest stalled ngspice's first step. While the found
 * state is forced the waveforms are zero, so the operating points (and the
 * transient operating point, which takes the waveforms at t = 0) see the steady
-* supplies that alter sets.
+* supplies that alter sets. A late VREF rises over 1 us, as behind its decoupling;
+* over 0.2 us the run stopped on too small a step as RDY began to rise.
 VVDDA vdda_dc 0 dc {vdd}
 VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)} 20n {vdda_late > 0 ? -vdd*(1 - force) : 0}
 + {0.5u + vdda_late} {vdda_late > 0 ? -vdd*(1 - force) : 0} {0.7u + vdda_late} 0)
 VVDDD vddd 0 {vddd}
 VVREF vref_dc 0 dc 1.2
 VRAMPR vref_s vref_dc dc 0 pwl(0 {vref_late > 0 ? -1.2*(1 - force) : 0} {0.5u + vref_late}
-+ {vref_late > 0 ? -1.2*(1 - force) : 0} {0.7u + vref_late} 0)
++ {vref_late > 0 ? -1.2*(1 - force) : 0} {1.5u + vref_late} 0)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance

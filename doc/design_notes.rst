@@ -122,21 +122,98 @@ After gc_ready and the 20 ns VDDA ramp were added, every one of the ten typical 
 
 An operating point of one failing sample run on its own then showed two causes in the lpf deck. While the found state is forced, the logic under d_cosim still read RDY, EN, CMP and CLK through its bridges, and between Newton's iterations it switched, until ngspice gave up with "too many analog/event-driven solution alternations" at the RDY bridge. And the transient operating point, ngspice's last resort, takes each source's waveform at t = 0, where the power-up ramp of VDDA sits at 0 V, so it found the circuit off (0.14 uA from VDDA) or stopped on too small a step. The deck now raises the thresholds of the logic's input bridges above VDDD while the state is forced, so that the logic reads every input low (resistors that pulled the inputs low instead stopped the run with VREF late at 3.74 us, on too small a step), and it gives VDDA and VREF as steady sources with their power-up waveforms in series, zero while the state is forced, so every operating point sees the supplies that ``alter`` sets. Sample 2, which had stopped, then ran every analysis, and the typical corner read 1.99568 MHz as before. The 1 TOhm shunt stays: without it, the nominal typical run failed two of its operating points before the transient operating point got through.
 
+Late reference stopped on too small a step
+------------------------------------------
+
+With VREF rising from 3.5 to 3.7 us after EN, the f3db_vref_late run stopped at 3.742 us on too small a step (1e-20 s), just as gc_ready's output began to rise while VCM crossed the lower edge of its window. It stopped at the same time in every variant of the deck tried (``signoff sim`` of lpf at tt, schematic). Gear integration or a 5 ns largest step also got past that point in a short run, but would slow every run. A reference rises more slowly behind its decoupling anyway, so the late VREF now rises over 1 us, and the run completes. The cause inside ngspice was not found.
+
 Cutoff spread over mismatch
 ---------------------------
 
-With every mismatch sample measured, the calibrated f3dB spread 1.33% sigma/mean over the ten typical samples (``signoff sim`` of lpf with ten samples, schematic) against 1.2%. The calibration sets core M's gm against C_M, and core M then becomes gm_B, but gm_C is a separate core whose own mismatch enters f0 at half weight; the plan's budget lists only gm_C's two output-leg sets. Mismatch switched on one group of gc_ota's devices at a time (ota bench, tt, eight seeds, ``mm_ok`` of the kit's devices) showed that the squarers (3.4% of gm, schematic throughout this note) and the fold sinks (3.0%) dominate, then the tail and fold feeds (1.1%); the pair, the I_X mirror and the output legs stay below 0.5%. The fold and tail errors land on I_X about three times over, because the fold sinks carry the pair's 32 uA against 1.5 I_X. Three attempts, each as gm sigma of one core over 16 seeds with gc_bias held without mismatch (it is common to every core):
+Over the ten typical samples the calibrated f3dB spread 1.55% sigma/mean (1.915 to 2.015 MHz), against 1.2% (``signoff sim`` of lpf with ten samples at tt, schematic, after the operating-point fix above). The first reading of the cause was wrong. It held that gm_C is a separate core whose mismatch enters f0 at half weight. On the ideal biquad (node X: s C2 V_X = gm_A V_IN - gm_Cfb V_Y, node Y: s C1 V_Y = gm_B V_X - gm_Cd V_Y), a 1% change moves f3dB by +1.0% for gm_B and for gm_C's feedback output, by -1.0% for its damping output and for C2, and by less than 0.01% for gm_A, for gm_C's core (both outputs together) and for C1, because at Q = 0.707 the change of f0 and the change of Q cancel. The calibrated cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, and after the swap gm_B is core M.
 
-1. Fold sinks, tail and fold feed 6 um long at the same overdrive: 4.1% to 3.1%, gm phase at ss_hot 1.87 to 1.92 degrees. Kept.
-2. Squarers 2.25 um long as well, at the same width ratio: 2.4%, phase 2.24 degrees, but gm then fell 7.6% from -40 to 125 C, and the frozen-code rows read 1.88 MHz (ff_cold) and 2.23 MHz (ss_hot). The body-effect compensation of device b depends on its length.
-3. Attempt 2 with device b narrowed to 1.1 um to restore the temperature slope, and IREF lowered to re-centre the codes: the slope came back (cold over hot 1.006), but the core's HD3 rose to 3.1% at tt and 5.5% at ss_cold and its phase to 2.63 degrees at ss_hot. Rejected.
+Mismatch was then switched off in one instance at a time in the three worst typical samples of the version before the ready flag (samples 5, 8 and 10 of that version; adding devices has since changed which draw each sample gets). The runs used the lpf bench at tt on the schematic with a rewritten copy of the kit's mismatch libraries that keeps every other draw. Each cell gives f3dB (MHz), THD (dB) and the output offset (mV) where they were taken.
 
-In the filter, attempt 1 did not show: eight typical samples that ran gave 1.50% (the earlier core 1.33% over ten), and the worst sample stayed at 1.965 MHz. Mismatch switched off one block at a time in that sample (lpf bench, tt) brought it back to 2.034 MHz only for gc_ota, so the rest is the squarers', which attempt 2 showed cannot be lengthened without losing the temperature compensation. The row stays unmet and listed.
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch off in
+     - Sample 5
+     - Sample 8
+     - Sample 10
+   * - nothing
+     - 1.9655, -30.8, -31
+     - 2.0281, -31.6, +38.7
+     - 1.9872, -36.0, -34.3
+   * - core A
+     - 2.0010, -38.0, -5
+     - 2.0355, -35.6, +22.7
+     - 1.9926, -44.4, -7.3
+   * - core C with its second output set
+     - 1.9930, -35.3, -26
+     - 2.0297, -39.8, +17.2
+     - 1.9991, -40.7
+   * - gm_C's second output set alone
+     - 1.9716
+     - 2.0217
+     - 1.9865
+   * - core M
+     - 1.9798 (code 24)
+     - 2.0502 (code 28), -32.6
+     - no change
+   * - comparator
+     - 1.9950 (code 27)
+     - 2.0011 (code 20)
+     - no change
+   * - gc_bias
+     - 1.9686
+     - 2.0208 (code 19)
+     - 1.9936
+   * - gc_idac
+     - 1.9609
+     - 2.0393
+     - 1.9950
+   * - each CMFB
+     - no change
+     - 2.0288, -31.8
+     - no change
+
+The divider, gc_calsw, core B0 and the level shifters changed nothing. Inside one core (ota bench at tt, 16 seeds, mismatch on one device group at a time), the input-referred offset is 15.2 mV rms: 7.9 mV from the squarers, 4.45 mV from the PMOS output legs, 4.42 mV from the NMOS legs, 2.5 mV from the pair, 0.7 mV from the fold sinks and 0.3 mV from the I_X mirror. gm spreads 3.4% and gm_Cfb / gm_Cd 0.31%.
+
+So the offsets of cores A and C set DC offsets of tens of millivolts on nodes X and Y. The cores' third-order term turns those offsets into a shift of core M's small-signal gm in the filter away from the gm that the search measured on C_M, where core M sat within 50 mV of its own offset, and into second harmonic (next note). Core A alone moved the worst sample by 1.8%. The comparator's offset moves the found code by up to four codes (1.3 to 1.5%), a term that the plan's budget leaves out. The second output set, the DAC and the bias each stay below 0.5%.
+
+Three attempts on the core followed from this, each run as the lpf bench at tt and its first four typical samples (schematic, this version). The figures are the nominal f3dB (MHz), THD (dB), noise (uVrms), VDDA current (mA) and frozen-code range (MHz), then f3dB and THD of samples 1 to 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Nominal
+     - Samples 1 to 4, f3dB
+     - Samples 1 to 4, THD
+   * - present
+     - 1.9957, -49.4, 284.9, 0.825, 1.953 to 1.959
+     - 1.989, 1.960, 1.996, 1.943
+     - -45.2, -43.6, -34.7, -30.4
+   * - 1: squarers 1.5 times wider, for their offset
+     - 1.9965, -48.5, 285.5, 0.819, 1.924 to 2.002
+     - 1.986, 1.957, 2.002, ATT1S4F
+     - -44.7, -43.5, -34.2, ATT1S4T
+   * - 2: input pair at half width for a smaller third-order term, I_X mirror 13.8 um
+     - 1.9914, -56.4, 305.8, 0.870, 1.923 to 1.980
+     - 1.975, 1.950, 2.016, 1.970
+     - -51.7, -49.8, -41.3, -38.2
+   * - 3: as 2, with the tail and fold sinks 1.5 times wider (96 uA) and the I_X mirror at 11.2 um to win the noise back
+     - 2.0056, -54.9, 295.7, 0.931, 1.929 to 1.995
+     - 1.995, 1.948, 2.012, 1.970
+     - -50.3, -51.1, -40.3, -35.7
+
+None of them narrowed the spread, because sample 2 stayed about 2% low in each. The wider squarers hardly moved the offsets (sample 3 read -28.7 mV against -30.0 mV), since the legs carry as much offset as they do. Attempts 2 and 3 gained 5 to 8 dB of THD, but sample 4 still missed -40 dB, attempt 2 broke the noise limit and attempt 3 left 4 uVrms of it and drew 0.1 mA more. The present core was kept, and cutoff_spread and thd_mismatch stay pending with their figures. The levers left are the comparator's offset (a larger input pair or an offset-cancelled comparator) for the spread, and a trimmed or cancelled core offset for the THD.
 
 THD over mismatch
 -----------------
 
-The mismatch samples also showed THD far above the nominal corners: -30.8 to -45.5 dB over eight typical samples, against -49.8 dB without mismatch, mostly second harmonic (2.6% in the worst sample, with a 26 mV output offset). The specification's THD row holds the corners without mismatch, so the configuration now has its own row, thd_mismatch, over the ten typical samples. In the worst sample, switching mismatch off in gc_ota alone gave -49.6 dB, in gc_idac alone -48.4 dB, in gc_divider alone -44.4 dB and in gc_bias alone -36.8 dB; the other blocks left it near -31 dB. The mechanism was then measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, which is the core's third-order term (1.3% HD3) acting on the offset. The samples with the worst THD had 26 to 39 mV of differential offset at the output, which gm_C sees at its input. The output offset current of a core is 0.56 uA rms over 16 seeds, mostly from the squarers (0.73 uA rms with mismatch on them alone over eight seeds, against about 0.2 uA from each leg group), so the lever is again the squarers' length, which attempt 2 above showed to break the temperature compensation, or a lower third-order term in the core. The row is listed as unmet.
+The ten typical samples read -27.6 to -47.8 dB of THD, six of them above -40 dB, against -49.4 dB without mismatch (``signoff sim`` of lpf with ten samples at tt, schematic). It is mostly second harmonic. The specification's THD row holds the corners without mismatch, so the configuration has its own row, thd_mismatch, over the ten typical samples. The mechanism was measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, the core's third-order term (1.3% HD3) acting on the offset. The output offset of the ten samples is 26 mV sigma with a mean of -15 mV, and the worst sample (-27.6 dB) carries -68 mV. The attribution above puts most of it on cores A and C, and the attempts above are the ones made on it.
 
 Supply step at the start of the calibration transient
 ------------------------------------------------------
