@@ -36,8 +36,8 @@ XCMX vdda 0 en bxp bxn vcm icmx gc_cmfb
 
 * node Y: core M in the gm_B place through the switches, core B0 off, gm_C's second outputs
 XM vdda 0 en mip min mop mon ixm ibm iym vcasn vcasp gpm1 gpm2 gnm1 gnm2 gc_ota
-XSW vdda 0 off off en vcm t1p t1n t2p t2n mip min mop mon cmp cmn inp inn yp yn gc_calsw
-XB0 vdda 0 off inp inn yp yn oxb obb oyb vcasn vcasp gpb1 gpb2 gnb1 gnb2 gc_ota
+XSW vdda 0 en off off en vcm t1p t1n t2p t2n mip min mop mon cmp cmn inp inn yp yn enb0 gc_calsw
+XB0 vdda 0 enb0 inp inn yp yn oxb obb oyb vcasn vcasp gpb1 gpb2 gnb1 gnb2 gc_ota
 ROXB oxb 0 1e9
 ROBB obb 0 1e9
 ROYB oyb 0 1e9
