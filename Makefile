@@ -36,7 +36,7 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 typical: all
-	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
+	signoff sim benches/extracted.toml lpf tuning --corner tt --samples 0
 
 corners: all
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
@@ -71,7 +71,7 @@ kitrules: venv $(LAYOUT)
 # extract the core and run the filter with it in every gm place
 extract: all layout
 	signoff extract signoff/ota.toml gc_ota
-	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
+	signoff sim benches/extracted.toml lpf tuning --corner tt --samples 0
 
 model tuning:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1

@@ -24,7 +24,9 @@ VRAMPR vref_s vref_dc dc 0 pwl(0 {vref_late > 0 ? -1.2*(1 - force) : 0} {0.5u + 
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
-VCLK clk_s 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n)
+* The logic gates its clock once DONE rises, so the clock stops after 352 periods (22 us) to
+* keep ngspice's steps off its edges; a calibration still running then fails its run.
+VCLK clk_s 0 pulse(0 {vddd} 0 1n 1n 30.25n 62.5n 352)
 RCLK clk_s clk 100
 CCLK clk 0 10f
 VEN en_s 0 pulse({force*vddd} {vddd} 0.5u 2n 2n 1 2)

@@ -3,12 +3,14 @@ guaranteedcutoff datasheet
 
 guaranteedcutoff is a second-order Butterworth low-pass filter for the input of an ADC. Its -3 dB frequency is trimmed to 2.0 MHz by a start-up calibration that runs once after enable and then stops its clock. The filter is fully differential, with its inputs and outputs at a 0.9 V common mode, and it drives the ADC's 0.5 pF sampling capacitors directly.
 
-Every figure below comes from a simulation of the schematic (no layout has been drawn yet) with the IHP SG13G2 models, and names the run that made it.
+Every figure below comes from a simulation with the IHP SG13G2 models and names the run that made it and its view. The transconductor core gc_ota is drawn, and its excess phase is given from its extracted netlist (wiring capacitance); the filter's figures come from the schematics of every block.
 
 Operation
 ---------
 
-You drive EN high with CLK running and VREF present. The logic synchronises EN, waits 2 us for the bias and the common-mode loops to settle, and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises about 13.4 us after EN, and the filter output is settled within 1% by about 13.7 us. CODE holds the result. A new calibration runs only after EN has been low.
+You drive EN high with CLK running. The search waits for the analog part: gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM lies inside 0.58 to 1.32 V, and RDY is combined with EN ahead of the logic's synchroniser. EN can therefore rise before VDDA or VREF, in any order. Once the analog part is ready, the logic waits 2 us for the bias and the common-mode loops to settle and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises 15.9 us after EN with every supply present (tt), 24 cycles after core M has taken the gm_B place, and the output is settled within 1% of a 2 MHz tone by 16.5 us. CODE holds the result. A new calibration runs only after EN has been low.
+
+Without a clock the logic stays idle, and the filter still filters through its own second transconductor at the DAC's reset code, but uncalibrated. Only DONE tells you that the cutoff has been trimmed.
 
 During the search the filter already passes signal through its own second transconductor. When the search ends, the calibrated master transconductor replaces it, so the filter's cutoff no longer depends on how well two cores match.
 
@@ -32,7 +34,7 @@ Pins
      - ground
    * - VREF
      - input
-     - 1.2 V reference, loaded by the 21 kOhm divider (57 uA)
+     - 1.2 V reference, loaded by the 21 kOhm divider (57 uA); it can rise after EN
    * - CLK
      - input
      - 16 MHz clock, VDDD levels
@@ -44,13 +46,20 @@ Pins
      - differential input, common mode 0.9 V
    * - OUTP, OUTN
      - output
-     - filtered output, common mode 0.9 V, 0.5 pF load each
+     - filtered output, common mode 0.9 V, for the ADC interface below
    * - VCM
      - output
      - 0.9 V common-mode reference for the driving stage (divider tap, decoupled by 20 pF)
    * - DONE, CODE[5:0]
      - output
      - calibration finished, and the code it found, VDDD levels
+
+Output load
+-----------
+
+The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.14% below the run with the equivalent load at the same code (2.0204 against 2.0233 MHz, adcload bench, tt, schematic).
+
+If your ADC resets its sampling capacitors between samples, each output sees fs C_s, 8 uS at 16 MS/s, and the cutoff falls by about 7.8% at the calibrated code. Such an ADC needs a buffer between it and the filter, or its own trim.
 
 Characteristics
 ---------------
@@ -64,47 +73,57 @@ Characteristics
      - Limit
      - Run
    * - -3 dB frequency after calibration
-     - 2.034 MHz
-     - 2.047 MHz (ss_cold)
+     - 1.996 MHz
+     - 2.019 MHz (ss_hot)
      - 1.9 to 2.1 MHz
-     - lpf
+     - lpf, schematic
    * - f3dB with the code frozen over -40 to 125 C, 3.0 to 3.6 V
-     - 1.994 MHz
-     - 2.047 MHz (ss_hot, ss_cold)
+     - 1.953 to 1.959 MHz
+     - 1.953 MHz (tt), 2.035 MHz (ss_hot)
      - 1.9 to 2.1 MHz
-     - lpf
+     - lpf, schematic
    * - Enable to calibrated and settled
-     - 13.74 us
-     - 13.77 us (ff_cold)
+     - 16.50 us
+     - 17.18 us (ss_cold)
      - 20 us
-     - lpf
+     - lpf, schematic
+   * - Enable to settled with VDDA or VREF 3 us late
+     - 19.48 us
+     -
+     - 20 us
+     - lpf, schematic
    * - THD, 150 mV peak differential at 100 kHz
-     - -49.8 dB
-     - -44.5 dB (ss_cold)
+     - -49.4 dB
+     - -44.2 dB (ss_cold)
      - -40 dB
-     - lpf
+     - lpf, schematic
    * - Output noise, 1 kHz to 10 MHz, from .noise
-     - 283.7 uVrms
-     - 297.9 uVrms (ss_hot)
+     - 284.9 uVrms
+     - 297.2 uVrms (ss_hot)
      - 300 uVrms at tt
-     - lpf
+     - lpf, schematic
    * - VDDA current after calibration
-     - 0.826 mA
-     - 0.987 mA (ss_hot)
+     - 0.825 mA
+     - 0.988 mA (ss_hot)
      - 1.2 mA at tt
-     - lpf
+     - lpf, schematic
    * - f3dB against code, deviation from a line
-     - 0.53%
+     - 0.56%
      -
      - 3% at tt
-     - tuning
+     - tuning, schematic
+   * - Excess phase of one core's gm at 2 MHz
+     - 2.09 degrees
+     - 2.34 degrees (ss_hot)
+     - 2.5 degrees
+     - ota, extracted core
 
-All figures are from the schematic, `signoff sim signoff/lpf.toml BENCH --samples 0`. The noise is that of .noise at the calibrated state; ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included (its clock is gated off after the search).
+The figures come from ``signoff run signoff/lpf.toml`` and ``signoff run signoff/ota.toml`` of this version. The noise is that of .noise at the calibrated state; ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included (its clock is gated off after the search).
 
 Curves
 ------
 
-The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from ``make typical`` and ``make plots`` of this version.
+The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from the typical runs of ``signoff run signoff/lpf.toml`` of this version. The last picture is the drawn core, from ``tools/plot_layout.py``.
 
 .. image:: img/response_tt.png
 
@@ -114,12 +133,45 @@ The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the ty
 
 .. image:: img/noise_tt.png
 
+.. image:: img/gc_ota_layout.png
+
+Over mismatch
+-------------
+
+Ten fixed-seed mismatch samples at the typical corner (``signoff sim signoff/lpf.toml lpf --schematic --corner tt --samples 10``, schematic, every block with the kit's mismatch models) gave these figures. A DC-coupled sensor path must allow for the output offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Mean
+     - Sigma
+     - Worst of ten
+     - Limit
+   * - -3 dB frequency after calibration
+     - 1.977 MHz
+     - 1.55%
+     - 1.915 MHz
+     - 1.2% sigma/mean
+   * - THD, 150 mV peak differential at 100 kHz
+     -
+     -
+     - -27.6 dB (six of ten above -40 dB)
+     - -40 dB (project row)
+   * - Output DC offset, differential
+     - -15 mV
+     - 26 mV
+     - -68 mV
+     -
+
+The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch.
+
 Limitations
 -----------
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-- The cutoff spread over mismatch is 1.50% sigma/mean at tt against 1.2%, over the eight of ten fixed-seed samples that ran (lpf, schematic). The calibration sets the master core, which becomes gm_B; gm_C is a separate core whose mismatch enters the cutoff at half weight.
-- Two of the ten typical mismatch samples stop at an operating point of a forced-code AC run, so the mismatch rows are not measured in every sample.
-- The ADC's sampling capacitors are taken as a fixed 0.5 pF load. A capacitor that is reset every sample damps the output node and lowers the cutoff (7% at 16 MS/s in one run), so the ADC interface must be agreed.
-- THD over mismatch reads -30.8 to -45.5 dB over the eight typical samples that ran, five above -40 dB (lpf, schematic): the cores' third-order term acts on the DC offsets that mismatch leaves at the filter's nodes (26 to 39 mV at the output in the worst samples).
+- The cutoff spreads 1.55% sigma/mean over the ten typical mismatch samples against 1.2%, and THD over mismatch misses -40 dB in six of them (above).
+- The filter's figures come from the core's schematic. The drawn core's own row is extracted, but the filter runs with the extracted core in every gm place were too slow for CI, so THD and linearity on the extracted core are not yet signed off.
+- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives, and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
+- The Verilog-A model, the logic's own bench, the OpenROAD flow of the logic and the second cutoff range are not built yet.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the circuit and its benches, with its cause and the fix that was taken. Figures name the run that showed them. Every run here is of the schematic.
+Each entry is a design failure met while building the circuit and its benches, with its cause and the fix that was taken. Figures name the run that showed them. Every run here is of the schematic unless it names the extracted core.
 
 Operating point of the whole circuit
 ------------------------------------
@@ -120,7 +120,7 @@ Operating points of the forced-code runs, found
 
 After gc_ready and the 20 ns VDDA ramp were added, every one of the ten typical samples stopped at an operating point of a forced-code run (``signoff sim`` of lpf with ten samples at tt, schematic). The kit's warnings that Newton's iterates drove the divider's rppd units beyond their vmax pointed at the divider first, so it was rebuilt from 18 instances instead of 96, with the two spans that set the ratio kept as equal units and each outer span as one long device. The ratio stayed exactly 8 at every resistor corner, but the runs failed as before, so the divider was put back.
 
-An operating point of one failing sample run on its own then showed two causes in the lpf deck. While the found state is forced, the logic under d_cosim still read RDY, EN, CMP and CLK through its bridges, and between Newton's iterations it switched, until ngspice gave up with "too many analog/event-driven solution alternations" at the RDY bridge. And the transient operating point, ngspice's last resort, takes each source's waveform at t = 0, where the power-up ramp of VDDA sits at 0 V, so it found the circuit off (0.14 uA from VDDA) or stopped on too small a step. The deck now raises the thresholds of the logic's input bridges above VDDD while the state is forced, so that the logic reads every input low (resistors that pulled the inputs low instead stopped the run with VREF late at 3.74 us, on too small a step), and it gives VDDA and VREF as steady sources with their power-up waveforms in series, zero while the state is forced, so every operating point sees the supplies that ``alter`` sets. Sample 2, which had stopped, then ran every analysis, and the typical corner read 1.99568 MHz as before. The 1 TOhm shunt stays: without it, the nominal typical run failed two of its operating points before the transient operating point got through.
+An operating point of one failing sample run on its own then showed two causes in the lpf deck. While the found state is forced, the logic under d_cosim still read RDY, EN, CMP and CLK through its bridges, and between Newton's iterations it switched, until ngspice gave up with "too many analog/event-driven solution alternations" at the RDY bridge. And the transient operating point, ngspice's last resort, takes each source's waveform at t = 0, where the power-up ramp of VDDA sits at 0 V, so it found the circuit off (0.14 uA from VDDA) or stopped on too small a step. The deck now raises the thresholds of the logic's input bridges above VDDD while the state is forced, so that the logic reads every input low (resistors that pulled the inputs low instead stopped the run with VREF late at 3.74 us, on too small a step), and it gives VDDA and VREF as steady sources with their power-up waveforms in series, zero while the state is forced, so every operating point sees the supplies that ``alter`` sets. Sample 2, which had stopped, then ran every analysis, and the typical corner read 1.99568 MHz as before. The 1 TOhm shunt stays: without it, the nominal typical run failed two of its operating points before the transient operating point got through. In the sign-off run that followed (``signoff run signoff/lpf.toml``), typical sample 8 still failed the operating point of its frozen-code run at -40 C and 3.6 V, after Newton, gmin and source stepping and the transient operating point; a 20 ns supply ramp inside the transient operating point did not get it through either. That sample stays open.
 
 Late reference stopped on too small a step
 ------------------------------------------
@@ -197,8 +197,8 @@ Three attempts on the core followed from this, each run as the lpf bench at tt a
      - -45.2, -43.6, -34.7, -30.4
    * - 1: squarers 1.5 times wider, for their offset
      - 1.9965, -48.5, 285.5, 0.819, 1.924 to 2.002
-     - 1.986, 1.957, 2.002, ATT1S4F
-     - -44.7, -43.5, -34.2, ATT1S4T
+     - 1.986, 1.957, 2.002, 1.972
+     - -44.7, -43.5, -34.2, -29.6
    * - 2: input pair at half width for a smaller third-order term, I_X mirror 13.8 um
      - 1.9914, -56.4, 305.8, 0.870, 1.923 to 1.980
      - 1.975, 1.950, 2.016, 1.970
@@ -215,10 +215,49 @@ THD over mismatch
 
 The ten typical samples read -27.6 to -47.8 dB of THD, six of them above -40 dB, against -49.4 dB without mismatch (``signoff sim`` of lpf with ten samples at tt, schematic). It is mostly second harmonic. The specification's THD row holds the corners without mismatch, so the configuration has its own row, thd_mismatch, over the ten typical samples. The mechanism was measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, the core's third-order term (1.3% HD3) acting on the offset. The output offset of the ten samples is 26 mV sigma with a mean of -15 mV, and the worst sample (-27.6 dB) carries -68 mV. The attribution above puts most of it on cores A and C, and the attempts above are the ones made on it.
 
+Excess phase of the drawn core
+------------------------------
+
+The first drawing of gc_ota passed DRC and LVS, but its extracted core read 2.39 degrees of excess phase at tt, 2.69 at ss_hot and 2.61 at ss_cold against 2.5 (``signoff run signoff/ota.toml``, extracted, capacitance only), where the schematic read 2.33 at ss_hot. Removing one net's wiring capacitance at a time at ss_hot put it on GP (17.7 fF a side, 3.8 fF of it to EN, 0.23 degrees), the cell nodes (24.7 fF, 11 fF of it to substrate, 0.24 degrees), square_drain (0.09 degrees) and GN (0.07 degrees). The core was redrawn. The squarers, the references and the I_X mirror now share one short row between a GP channel below and a cell channel above, the PMOS mirror stack is aligned at its top so its gate stubs are short, gate contacts face away from those channels, and EN never runs beside GP or a cell node. Routing alone reached about 2.43 degrees at ss_hot. The rest came from junction area, by drawing the fold sinks as the four fingers that the schematic gives (cell node on the shared inner strips) and each GP cascode as two fingers with GP on the shared middle strip. GP fell to 7.3 fF, the cell nodes to 17 fF and square_drain to 1.8 fF, and the extracted core now reads 2.09, 2.34, 2.29 and 1.91 degrees at tt, ss_hot, ss_cold and ff_cold, in 18840 um2 instead of 23753 um2. At ss_hot each femtofarad on both sides costs 0.013 degrees on GP, 0.012 on square_drain, 0.008 on the cell nodes and 0.002 on GN. Splitting the NMOS cascodes differently to move GN outward added a drain strip and raised the phase, so it was not kept. The schematic still gives the GP cascodes as one finger and the NMOS cascodes as one, where the drawing has two and three, so schematic runs carry somewhat larger junctions on GP and GN than the extracted core.
+
+Filter runs with the extracted core
+-----------------------------------
+
+With gc_ota's extracted netlist in every gm place of the filter's configuration, no lpf run finished within its 12 minutes on the loaded 8-core machine (``signoff run signoff/lpf.toml``, and ``signoff sim`` of lpf at tt alone, which used 535 s of CPU a run before it was stopped), against about 3.7 minutes of CPU for a run with the core's schematic. The tuning bench's operating point also failed at tt. The extracted core holds every finger and every dummy as its own device (114 against the schematic's 54 instances) and 230 wiring capacitors, in four cores. CI would not finish within 30 minutes, so the filter's configuration simulates the core's schematic again, ``make extract`` runs the lpf and tuning benches with the extracted core (``benches/extracted.toml``), and THD and linearity on the extracted core stand in the pending list until the benches are short enough. Even with the schematic, the whole sign-off run took 29 minutes, because the bench's clock kept forcing ngspice's steps onto its edges after the logic had gated it. The lpf bench's clock now stops after 352 periods (22 us), which cut the typical transient from 22500 to 17100 time points with the same figures.
+
 Supply step at the start of the calibration transient
 ------------------------------------------------------
 
 Once gc_ready was in the circuit, the lpf deck's VDDA still stepped to its full value at t = 0 under ``uic``, and 9 of 11 runs (``signoff sim`` of lpf at tt with ten samples, schematic) stopped at 0.16 ps with "timestep too small" at gc_ready's switched supply node. A 20 fF capacitor on that node got most samples through but stopped sample 8. The benches now raise VDDA over 20 ns, as a real supply does, and every sample ran; nothing in the circuit was changed for it.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, beyond its four corners (``signoff sim benches/crossings.toml`` with every bench of the filter's configuration, schematic, one run each). Slow and cold is the specification's own ss_cold corner, which CI runs. The table gives, for the lpf bench, the found code, f3dB (MHz), THD (dB) and the frozen-code range (MHz), then the worst figure of each other bench where it was near or past a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lpf
+     - Other benches
+   * - ff_hot_low: ff, 3.0 V, 125 C, bcs passives
+     - 10, 1.977, -55.9, 1.949 to 1.977; VDDA or VREF late 1.977
+     - gm r_out 730 against 1000 (ota); VDDA current 1.22 mA
+   * - ss_bcs: ss, 3.3 V, 27 C, bcs passives
+     - 10, 1.991, -51.6, 1.830 to 1.951; VDDA late 1.991
+     - the frozen code at 125 C and 3.0 V reads 1.830 MHz against 1.9
+   * - ff_wcs: ff, 3.3 V, 27 C, wcs passives
+     - 40, 2.015, -47.5, 1.976 to 2.010; VDDA late 2.015
+     - the ready bench stopped at 27.9 us on too small a step
+   * - ss_bcs_hot: ss, 3.0 V, 125 C, bcs passives
+     - stopped at an operating point of a forced-code run
+     - gm r_out 324 against 1000 (ota); tuning line 4.2% from straight (3% at tt); VCM's upper ready edge 1.464 V against 1.45
+   * - ff_wcs_cold: ff, 3.6 V, -40 C, wcs passives
+     - 40, 2.010, -42.9, 1.976 to 2.010; VREF late 2.010
+     - with VDDA 3 us late, DONE rose at 15.5 us, earlier than with VDDA on time, and the search found code 31 and 1.800 MHz
+
+The bias start-up (at most 1.18 us), the core's excess phase (at most 2.31 degrees), the level shifters with VDDD off or gated (at most 86 mV, 9.1 nA), their delay (at most 3.4 ns) and the preset against core M's offset current (at most 0.051 mV) met their rows at every crossing. The cmfb bench did not run there in this pass, because its switch block lacked the enable ports added with the ready flag. The runs with VREF late at ss_bcs, ff_wcs and ss_bcs_hot used the 0.2 us VREF ramp and stopped or timed out. The misses were not mended and stand in the pending list: the NMOS legs leave saturation at the low end of the output range when both the constant-gm bias current is high (bcs resistors) and the transistors are slow or hot, the frozen-code drift is not compensated when the resistors and the transistors sit at opposite corners. The early search with VDDA late at ff_wcs_cold was not traced to its cause in this pass; the ready bench met its rows at that crossing.
 
 vlnggen output name
 -------------------

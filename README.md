@@ -23,25 +23,27 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --samples 0` runs of this version, at the corners of the specification. The limits are the specification's.
+The figures below come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` of this version, at the corners of the specification. The filter's figures are from the schematics of every block. The drawn core's excess phase is given from both its schematic and its extracted netlist (wiring capacitance). The limits are the specification's.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Code found | 25 | 43 | 43 | 11 | 0 to 63 | lpf |
-| -3 dB frequency after calibration (MHz) | 2.034 | 2.031 | 2.047 | 2.004 | 1.9 to 2.1 | lpf |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.994 to 1.999 | 2.026 to 2.047 | 2.026 to 2.047 | 1.999 to 2.023 | 1.9 to 2.1 | lpf |
-| Enable to calibrated and settled (us) | 13.74 | 13.72 | 13.72 | 13.77 | 20 | lpf |
-| THD, 150 mV peak at 100 kHz (dB) | -49.8 | -55.9 | -44.5 | -45.1 | -40 | lpf |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 283.7 | 297.9 | 217.3 | 282.3 | 300 at tt | lpf (.noise) |
-| VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.763 | 1.2 at tt | lpf |
-| f3dB against code, worst deviation from a line (%) | 0.53 | | | | 3 at tt | tuning |
-| Smallest CMFB phase margin (deg) | 73.9 | | | 70.7 | 45 | cmfb |
-| Bias start-up (us) | | 1.15 | | 1.01 | 2 | bias |
-| Excess phase of gm at 2 MHz (deg) | | 1.92 | | 1.56 | 2.5 | ota |
+| Code found | 24 | 43 | 42 | 11 | 0 to 63 | lpf |
+| -3 dB frequency after calibration (MHz) | 1.996 | 2.019 | 2.013 | 1.991 | 1.9 to 2.1 | lpf |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.953 to 1.959 | 2.015 to 2.035 | 1.995 to 2.013 | 1.985 to 2.010 | 1.9 to 2.1 | lpf |
+| Enable to calibrated and settled (us) | 16.50 | 16.70 | 17.18 | 16.28 | 20 | lpf |
+| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.7 | -44.2 | -44.8 | -40 | lpf |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 284.9 | 297.2 | 217.8 | 281.4 | 300 at tt | lpf (.noise) |
+| VDDA current after calibration (mA) | 0.825 | 0.988 | 0.598 | 0.764 | 1.2 at tt | lpf |
+| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning |
+| Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.8 | 45 | cmfb |
+| Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias |
+| Excess phase of gm at 2 MHz, schematic (deg) | 2.09 | 2.33 | 2.29 | 1.92 | 2.5 | ota |
+| Excess phase of gm at 2 MHz, extracted core (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota (ota.toml) |
+| gm r_out at 0.70 to 1.10 V | 2137 | 1283 | 2264 | 2015 | 1000 | ota |
 
-The frozen-code runs at ss_hot and ss_cold coincide, because both found code 43 and the runs set their own temperature and supply. Over mismatch (`signoff sim signoff/lpf.toml lpf` with its fixed-seed samples, schematic): eight of the ten typical samples ran every analysis and spread 1.50% sigma/mean (1.965 to 2.055 MHz) against 1.2%, and their THD read -30.8 to -45.5 dB, five of them above -40 dB; typical samples 2 and 4 stopped at an operating point of a forced-code AC run. The two samples at each other corner read 2.019 to 2.069 MHz. These rows (cutoff_spread, f3db_mismatch and the project's thd_mismatch) stand in `signoff/pending` with their causes; the model, the logic bench, the OpenROAD flow and the drawn core are not built yet.
+With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. The two fixed-seed mismatch samples at each other corner read 1.914 to 2.002 MHz. Over the ten typical samples (`signoff sim signoff/lpf.toml lpf --schematic --corner tt --samples 10`) f3dB spread 1.55% sigma/mean (1.915 to 2.015 MHz) against 1.2%, and THD read -27.6 to -47.8 dB, six of them above -40 dB. These two rows, the filter with the extracted core in its gm places, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
-One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 3.7 minutes of CPU at tt on this machine (220 s user time in `make typical` of this version), one ngspice thread.
+One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 6 minutes of wall time at tt on a fully loaded 8-core machine, one ngspice thread, and the whole CI about 29 minutes.
 
 ## Set-up
 
