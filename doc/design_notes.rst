@@ -118,7 +118,7 @@ The logs of those samples showed Newton, gmin stepping and source stepping faili
 Operating points of the forced-code runs, found
 -----------------------------------------------
 
-After gc_ready and the 20 ns VDDA ramp were added, every one of the ten typical samples stopped at an operating point of a forced-code run (``signoff sim`` of lpf with ten samples at tt, schematic). The kit's warnings that Newton's iterates drove the divider's rppd units beyond their vmax pointed at the divider first, so it was rebuilt from 18 instances instead of 96, with the two spans that set the ratio kept as equal units and each outer span as one long device. The ratio stayed exactly 8 at every resistor corner, but the runs failed as before, so the divider was put back.
+After gc_ready and the 20 ns VDDA ramp were added, mismatch samples still stopped at an operating point of a forced-code run. The kit's warnings that Newton's iterates drove the divider's rppd units beyond their vmax pointed at the divider first, so it was rebuilt from 18 instances instead of 96, with the two spans that set the ratio kept as equal units and each outer span as one long device. The ratio stayed exactly 8 at every resistor corner, but every one of the ten typical samples then stopped at one of its operating points (``signoff sim`` of lpf with ten samples at tt, schematic), so the divider was put back.
 
 An operating point of one failing sample run on its own then showed two causes in the lpf deck. While the found state is forced, the logic under d_cosim still read RDY, EN, CMP and CLK through its bridges, and between Newton's iterations it switched, until ngspice gave up with "too many analog/event-driven solution alternations" at the RDY bridge. And the transient operating point, ngspice's last resort, takes each source's waveform at t = 0, where the power-up ramp of VDDA sits at 0 V, so it found the circuit off (0.14 uA from VDDA) or stopped on too small a step. The deck now raises the thresholds of the logic's input bridges above VDDD while the state is forced, so that the logic reads every input low (resistors that pulled the inputs low instead stopped the run with VREF late at 3.74 us, on too small a step), and it gives VDDA and VREF as steady sources with their power-up waveforms in series, zero while the state is forced, so every operating point sees the supplies that ``alter`` sets. Sample 2, which had stopped, then ran every analysis, and the typical corner read 1.99568 MHz as before. The 1 TOhm shunt stays: without it, the nominal typical run failed two of its operating points before the transient operating point got through. In the sign-off run that followed (``signoff run signoff/lpf.toml``), typical sample 8 still failed the operating point of its frozen-code run at -40 C and 3.6 V, after Newton, gmin and source stepping and the transient operating point; a 20 ns supply ramp inside the transient operating point did not get it through either. That sample stays open.
 

@@ -43,7 +43,7 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 
 With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. The two fixed-seed mismatch samples at each other corner read 1.914 to 2.002 MHz. Over the ten typical samples (`signoff sim signoff/lpf.toml lpf --schematic --corner tt --samples 10`) f3dB spread 1.55% sigma/mean (1.915 to 2.015 MHz) against 1.2%, and THD read -27.6 to -47.8 dB, six of them above -40 dB. These two rows, the filter with the extracted core in its gm places, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
-One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) takes about 6 minutes of wall time at tt on a fully loaded 8-core machine, one ngspice thread, and the whole CI about 29 minutes.
+One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 4.8 minutes of wall time at tt, one ngspice thread, with all eight cores of this machine busy, and the whole CI (`.ci/run` on a clean clone) took 19.4 minutes.
 
 ## Set-up
 
