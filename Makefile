@@ -36,7 +36,7 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 typical: all
-	signoff sim benches/extracted.toml lpf tuning --corner tt --samples 0
+	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
 
 corners: all
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done

@@ -57,7 +57,7 @@ Pins
 Output load
 -----------
 
-The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.14% below the run with the equivalent load at the same code (2.0204 against 2.0233 MHz, adcload bench, tt, schematic).
+The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.14% below the run with the equivalent load at the same code (2.0204 against 2.0233 MHz, adcload bench of ``signoff run signoff/lpf.toml``, tt, schematic).
 
 If your ADC resets its sampling capacitors between samples, each output sees fs C_s, 8 uS at 16 MS/s, and the cutoff falls by about 7.8% at the calibrated code. Such an ADC needs a buffer between it and the filter, or its own trim.
 

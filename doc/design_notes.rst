@@ -218,7 +218,7 @@ The ten typical samples read -27.6 to -47.8 dB of THD, six of them above -40 dB,
 Excess phase of the drawn core
 ------------------------------
 
-The first drawing of gc_ota passed DRC and LVS, but its extracted core read 2.39 degrees of excess phase at tt, 2.69 at ss_hot and 2.61 at ss_cold against 2.5 (``signoff run signoff/ota.toml``, extracted, capacitance only), where the schematic read 2.33 at ss_hot. Removing one net's wiring capacitance at a time at ss_hot put it on GP (17.7 fF a side, 3.8 fF of it to EN, 0.23 degrees), the cell nodes (24.7 fF, 11 fF of it to substrate, 0.24 degrees), square_drain (0.09 degrees) and GN (0.07 degrees). The core was redrawn. The squarers, the references and the I_X mirror now share one short row between a GP channel below and a cell channel above, the PMOS mirror stack is aligned at its top so its gate stubs are short, gate contacts face away from those channels, and EN never runs beside GP or a cell node. Routing alone reached about 2.43 degrees at ss_hot. The rest came from junction area, by drawing the fold sinks as the four fingers that the schematic gives (cell node on the shared inner strips) and each GP cascode as two fingers with GP on the shared middle strip. GP fell to 7.3 fF, the cell nodes to 17 fF and square_drain to 1.8 fF, and the extracted core now reads 2.09, 2.34, 2.29 and 1.91 degrees at tt, ss_hot, ss_cold and ff_cold, in 18840 um2 instead of 23753 um2. At ss_hot each femtofarad on both sides costs 0.013 degrees on GP, 0.012 on square_drain, 0.008 on the cell nodes and 0.002 on GN. Splitting the NMOS cascodes differently to move GN outward added a drain strip and raised the phase, so it was not kept. The schematic still gives the GP cascodes as one finger and the NMOS cascodes as one, where the drawing has two and three, so schematic runs carry somewhat larger junctions on GP and GN than the extracted core.
+The first drawing of gc_ota passed DRC and LVS, but its extracted core read 2.39 degrees of excess phase at tt, 2.69 at ss_hot and 2.61 at ss_cold against 2.5 (``signoff run signoff/ota.toml``, extracted, capacitance only), where the schematic read 2.33 at ss_hot. Removing one net's wiring capacitance at a time at ss_hot put it on GP (17.7 fF a side, 3.8 fF of it to EN, 0.23 degrees), the cell nodes (24.7 fF, 11 fF of it to substrate, 0.24 degrees), square_drain (0.09 degrees) and GN (0.07 degrees). The core was redrawn. The squarers, the references and the I_X mirror now share one short row between a GP channel below and a cell channel above, the PMOS mirror stack is aligned at its top so its gate stubs are short, gate contacts face away from those channels, and EN never runs beside GP or a cell node. Routing alone reached about 2.43 degrees at ss_hot. The rest came from junction area, by drawing the fold sinks as the four fingers that the schematic gives (cell node on the shared inner strips) and each GP cascode as two fingers with GP on the shared middle strip. GP fell to 7.3 fF, the cell nodes to 17 fF and square_drain to 1.8 fF, and the extracted core now reads 2.09, 2.34, 2.29 and 1.91 degrees at tt, ss_hot, ss_cold and ff_cold, in 18840 um2 instead of 23753 um2. At ss_hot each femtofarad on both sides costs 0.013 degrees on GP, 0.012 on square_drain, 0.008 on the cell nodes and 0.002 on GN. Splitting the NMOS cascodes differently to move GN outward added a drain strip and raised the phase, so it was not kept. While the script was reworked, a track packer without a bound on its search kept Magic busy for ten minutes, and an automatic choice of finger orientation put a cascode's GN strip against its gate contacts so that the script stopped; both were replaced by explicit placement in the script's row table. The schematic still gives the GP cascodes as one finger and the NMOS cascodes as one, where the drawing has two and three, so schematic runs carry somewhat larger junctions on GP and GN than the extracted core.
 
 Filter runs with the extracted core
 -----------------------------------
@@ -229,6 +229,11 @@ Supply step at the start of the calibration transient
 ------------------------------------------------------
 
 Once gc_ready was in the circuit, the lpf deck's VDDA still stepped to its full value at t = 0 under ``uic``, and 9 of 11 runs (``signoff sim`` of lpf at tt with ten samples, schematic) stopped at 0.16 ps with "timestep too small" at gc_ready's switched supply node. A 20 fF capacitor on that node got most samples through but stopped sample 8. The benches now raise VDDA over 20 ns, as a real supply does, and every sample ran; nothing in the circuit was changed for it.
+
+CMFB bench behind the switch block's ports
+------------------------------------------
+
+When gc_calsw gained its EN input and its ENB0 output for core B0, the cmfb bench kept its old instance line, so ngspice stopped on too few subcircuit parameters at every corner and the CMFB polarity fault could catch nothing (``signoff run signoff/lpf.toml``, and every crossing). The bench now passes EN and drives core B0's enable from ENB0, as gc_master does, and reads 73.9 degrees at tt as before. A change of a cell's ports now needs every bench that instantiates the cell checked with it.
 
 Crossings of the specification's ranges
 ---------------------------------------
