@@ -12,6 +12,7 @@ CORNERS := tt ss_hot ss_cold ff_cold
 COSIM := build/cosim/gc_cal_cosim.so
 RTL := rtl/gc_cal.sv rtl/gc_cal_cosim.sv
 LAYOUT := build/layout/gc_ota.mag
+MERGED := build/extracted/gc_ota.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all venv cosim typical corners plots test unit signoff layout extract kitrules model tuning clean
@@ -35,21 +36,21 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
-typical: all
+typical: all $(LAYOUT) $(MERGED)
 	signoff sim signoff/lpf.toml lpf --corner tt --samples 0
 
-corners: all
+corners: all $(LAYOUT) $(MERGED)
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
 	signoff sim signoff/lpf.toml lpf --corner tt --samples 2
 
-plots: venv
+plots: venv $(LAYOUT) $(MERGED)
 	signoff sim signoff/lpf.toml tuning --corner tt --samples 0
 	$(PYTHON) tools/plot_datasheet.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all $(LAYOUT)
+signoff: all $(LAYOUT) $(MERGED)
 	for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit kitrules signoff
@@ -68,10 +69,14 @@ kitrules: venv $(LAYOUT)
 	grep -q "^kitrules.lub_violations = 0$$" build/kitrules.log
 	grep -q "^kitrules.metal_space_violations = 0$$" build/kitrules.log
 
-# extract the core and run the filter with it in every gm place
-extract: all layout
+# the extracted core with its parallel fingers merged, which the filter's configuration simulates
+$(MERGED): $(LAYOUT) tools/merge_fingers.py | venv
 	signoff extract signoff/ota.toml gc_ota
-	signoff sim benches/extracted.toml lpf tuning --corner tt --samples 0
+	$(PYTHON) tools/merge_fingers.py build/extracted/gc_ota.spice $@
+
+# extract the core and run the filter with it in every gm place
+extract: all layout $(MERGED)
+	signoff sim signoff/lpf.toml lpf tuning --corner tt --samples 0
 
 model tuning:
 	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1

@@ -59,6 +59,9 @@ REQN outn vcm {1.64e6 + sampler*1e12}
 .control
 set wr_singlescale
 save v(outp) v(outn)
+* as in the lpf bench: where Newton and its stepping fail, a transient operating point in
+* 10 ns steps; ngspice's default 100 ns step stopped at tt with the extracted core
+optran 1 1 1 10n 20u 0
 echo "adcload: transient with the sampler"
 tran 1n 7.5u 0 2n
 let vout = v(outp) - v(outn)

@@ -3,7 +3,7 @@ guaranteedcutoff datasheet
 
 guaranteedcutoff is a second-order Butterworth low-pass filter for the input of an ADC. Its -3 dB frequency is trimmed to 2.0 MHz by a start-up calibration that runs once after enable and then stops its clock. The filter is fully differential, with its inputs and outputs at a 0.9 V common mode, and it drives the ADC's 0.5 pF sampling capacitors directly.
 
-Every figure below comes from a simulation with the IHP SG13G2 models and names the run that made it and its view. The transconductor core gc_ota is drawn, and its excess phase is given from its extracted netlist (wiring capacitance); the filter's figures come from the schematics of every block.
+Every figure below comes from a simulation with the IHP SG13G2 models and names the run that made it and its view. The transconductor core gc_ota is drawn, and every figure of the filter comes from runs with its extracted netlist (wiring capacitance, parallel fingers merged into one device) in every gm place and the schematics of the other blocks.
 
 Operation
 ---------
@@ -57,7 +57,7 @@ Pins
 Output load
 -----------
 
-The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.14% below the run with the equivalent load at the same code (2.0204 against 2.0233 MHz, adcload bench of ``signoff run signoff/lpf.toml``, tt, schematic).
+The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.09% below the run with the equivalent load at the same code (2.0215 against 2.0234 MHz, 0.09%, adcload bench of ``signoff run signoff/lpf.toml``, tt, extracted core).
 
 If your ADC resets its sampling capacitors between samples, each output sees fs C_s, 8 uS at 16 MS/s, and the cutoff falls by about 7.8% at the calibrated code. Such an ADC needs a buffer between it and the filter, or its own trim.
 
@@ -74,44 +74,44 @@ Characteristics
      - Run
    * - -3 dB frequency after calibration
      - 1.996 MHz
-     - 2.019 MHz (ss_hot)
+     - 2.019 MHz (ss_cold)
      - 1.9 to 2.1 MHz
-     - lpf, schematic
+     - lpf, extracted core
    * - f3dB with the code frozen over -40 to 125 C, 3.0 to 3.6 V
-     - 1.953 to 1.959 MHz
-     - 1.953 MHz (tt), 2.035 MHz (ss_hot)
+     - 1.950 to 1.959 MHz
+     - 1.950 MHz (tt), 2.044 MHz (ss_hot)
      - 1.9 to 2.1 MHz
-     - lpf, schematic
+     - lpf, extracted core
    * - Enable to calibrated and settled
      - 16.50 us
      - 17.18 us (ss_cold)
      - 20 us
-     - lpf, schematic
+     - lpf, extracted core
    * - Enable to settled with VDDA or VREF 3 us late
      - 19.48 us
      -
      - 20 us
-     - lpf, schematic
+     - lpf, extracted core
    * - THD, 150 mV peak differential at 100 kHz
      - -49.4 dB
      - -44.2 dB (ss_cold)
      - -40 dB
-     - lpf, schematic
+     - lpf, extracted core
    * - Output noise, 1 kHz to 10 MHz, from .noise
-     - 284.9 uVrms
+     - 285.0 uVrms
      - 297.2 uVrms (ss_hot)
      - 300 uVrms at tt
-     - lpf, schematic
+     - lpf, extracted core
    * - VDDA current after calibration
      - 0.825 mA
      - 0.988 mA (ss_hot)
      - 1.2 mA at tt
-     - lpf, schematic
+     - lpf, extracted core
    * - f3dB against code, deviation from a line
      - 0.56%
      -
      - 3% at tt
-     - tuning, schematic
+     - tuning, extracted core
    * - Excess phase of one core's gm at 2 MHz
      - 2.09 degrees
      - 2.34 degrees (ss_hot)
@@ -123,7 +123,7 @@ The figures come from ``signoff run signoff/lpf.toml`` and ``signoff run signoff
 Curves
 ------
 
-The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches, schematic. The committed pictures come from the typical runs of ``signoff run signoff/lpf.toml`` of this version. The last picture is the drawn core, from ``tools/plot_layout.py``.
+The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches. The committed pictures come from an earlier version's typical runs with the core's schematic; they were not redrawn with the extracted core, whose typical figures differ from them by 0.01% in f3dB, 0.2 uVrms in noise and 0.03 dB in THD. The last picture is the drawn core, from ``tools/plot_layout.py``.
 
 .. image:: img/response_tt.png
 
@@ -138,7 +138,7 @@ The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the ty
 Over mismatch
 -------------
 
-Ten fixed-seed mismatch samples at the typical corner (``signoff sim signoff/lpf.toml lpf --schematic --corner tt --samples 10``, schematic, every block with the kit's mismatch models) gave these figures. A DC-coupled sensor path must allow for the output offset.
+Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version, extracted core, every block with the kit's mismatch models) gave these figures; samples 2 and 6 gave no value, because the transient operating point of a frozen-code run at -40 C failed, so the figures are over the other eight. Ten samples fix sigma only to about 25%, and the same seeds on earlier netlists read 0.96% and 1.55%. A DC-coupled sensor path must allow for the output offset.
 
 .. list-table::
    :header-rows: 1
@@ -146,22 +146,22 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff sim signoff/lpf
    * - Parameter
      - Mean
      - Sigma
-     - Worst of ten
+     - Worst
      - Limit
    * - -3 dB frequency after calibration
-     - 1.977 MHz
-     - 1.55%
-     - 1.915 MHz
+     - 1.974 MHz
+     - 1.77%
+     - 1.909 MHz
      - 1.2% sigma/mean
    * - THD, 150 mV peak differential at 100 kHz
      -
      -
-     - -27.6 dB (six of ten above -40 dB)
+     - -31.2 dB (six of eight above -40 dB)
      - -40 dB (project row)
    * - Output DC offset, differential
-     - -15 mV
-     - 26 mV
-     - -68 mV
+     - +14.5 mV
+     - 15.0 mV
+     - +31.4 mV
      -
 
 The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch.
@@ -171,7 +171,7 @@ Limitations
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-- The cutoff spreads 1.55% sigma/mean over the ten typical mismatch samples against 1.2%, and THD over mismatch misses -40 dB in six of them (above).
-- The filter's figures come from the core's schematic. The drawn core's own row is extracted, but the filter runs with the extracted core in every gm place were too slow for CI, so THD and linearity on the extracted core are not yet signed off.
+- The cutoff spreads 1.77% sigma/mean over the typical mismatch samples against 1.2%, and THD over mismatch misses -40 dB in six of eight (above).
+- In three mismatch samples the operating point of a frozen-code run at -40 C failed in simulation, and where the transient operating point takes over, nodes that only leakage defines while core B0 and the master are off keep the charge of its power-up. Those samples give no figure.
 - At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives, and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
 - The Verilog-A model, the logic's own bench, the OpenROAD flow of the logic and the second cutoff range are not built yet.

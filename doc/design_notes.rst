@@ -223,7 +223,19 @@ The first drawing of gc_ota passed DRC and LVS, but its extracted core read 2.39
 Filter runs with the extracted core
 -----------------------------------
 
-With gc_ota's extracted netlist in every gm place of the filter's configuration, no lpf run finished within its 12 minutes on the loaded 8-core machine (``signoff run signoff/lpf.toml``, and ``signoff sim`` of lpf at tt alone, which used 535 s of CPU a run before it was stopped), against about 3.7 minutes of CPU for a run with the core's schematic. The tuning bench's operating point also failed at tt. The extracted core holds every finger and every dummy as its own device (114 against the schematic's 54 instances) and 230 wiring capacitors, in four cores. CI would not finish within 30 minutes, so the filter's configuration simulates the core's schematic again, ``make extract`` runs the lpf and tuning benches with the extracted core (``benches/extracted.toml``), and THD and linearity on the extracted core stand in the pending list until the benches are short enough. Even with the schematic, the whole sign-off run took 29 minutes, because the bench's clock kept forcing ngspice's steps onto its edges after the logic had gated it. The lpf bench's clock now stops after 352 periods (22 us), which cut the typical transient from 22500 to 17100 time points with the same figures.
+With gc_ota's extracted netlist in every gm place of the filter's configuration, no lpf run finished within its 12 minutes on the loaded 8-core machine (``signoff run signoff/lpf.toml``, and ``signoff sim`` of lpf at tt alone, which used 535 s of CPU a run before it was stopped), and the tuning bench's operating point failed at tt. For one stop the configuration simulated the core's schematic again. Even with the schematic, the whole sign-off run had taken 29 minutes, because the bench's clock kept forcing ngspice's steps onto its edges after the logic had gated it; the lpf bench's clock now stops after 352 periods (22 us), which cut the typical transient from 22500 to 17100 time points with the same figures.
+
+The time went into the frozen-code operating points, not the transient. At tt (one run by hand, extracted core) the calibration transient took 1.4 times as long as with the schematic, but Newton's dynamic and true gmin stepping failed on every frozen-code operating point, source stepping or the transient operating point took over, and the one at -40 C and 3.0 V took 3.5 minutes. With the schematic, gmin stepping converged in 5 to 20 s. Magic's netlist gives every finger and every dummy as a device of its own (114 against the schematic's 54 instances a core). Removing the shorted dummies, the wiring capacitors or the junction areas from it left gmin stepping failing; merging each set of parallel fingers into one device (widths, junction areas and perimeters added, ng the number of fingers, so that the kit's model keeps each finger's width) made it converge in 5 to 8 s at 27 C and 3.3 V and at -40 and 125 C with 3.0 and 3.6 V. f3dB at code 24 moved by at most 0.13% against the split netlist. ``tools/merge_fingers.py`` writes that netlist from Magic's, ``make`` builds it, and the configuration simulates it as the project's own extraction (``extracted`` of gc_ota), which signoff matches against the schematic (netgen: circuits match uniquely). Its every wiring capacitor is Magic's.
+
+The first whole run with it (``signoff run signoff/lpf.toml``, 21.6 minutes) left three runs without a value. The tuning bench at code 9 at tt stopped in ngspice's default transient operating point (100 ns steps); it now takes the lpf bench's 10 ns one. Typical sample 3 stopped in the transient operating point of its frozen-code run at -40 C and 3.6 V. ff_cold sample 1 stopped in its calibration transient at 1.27 us, on a step of 1e-20 s, as gc_ready's ``unsettled`` node tripped: the fastest nodes were that node and the gates it drives, and the node had no capacitance but its gates'. Gear integration ran both, but took 8 to 14% more time, and with it ff_cold sample 2 stopped at the same place, 1.267 us. A 10 fF cap_cmim on ``unsettled``, the load that its wiring will add, ran both ff_cold samples through 1.27 us with the trapezoidal rule, and gear was dropped.
+
+The frozen-code operating points remain the bench's weak part. A 1 GOhm shunt on the internal nodes of any one of gc_bias, gc_cmfb, gc_comp, gc_idac or gc_lsup let gmin stepping converge at the tuning bench's code 9, so the failures sit at the edge of what Newton's stepping reaches, not in one block. The frozen state holds nodes that only leakage defines: core B0 while it is off, the master's open switches, its CMFB and comparator while disabled, and the level shifters' hold paths at nanoamperes. Where the transient operating point takes over, it leaves those nodes with the charge of its own power-up. For typical sample 3 at -40 C and 3.6 V it read a DC gain of 0.851 and 2.249 MHz with the capacitor on ``unsettled`` in place, against 1.958 MHz in 5 ns steps without it, in a state where the outputs differ by 19.5 mV. The rows that the drift runs feed are judged at the four corners without mismatch. Clamping the off core's and the switches' floating nodes is the fix at the cause; it changes gc_ota, which is drawn, and is not done yet (pending, frozen_state).
+
+The second whole run (``signoff run signoff/lpf.toml``, 17.3 minutes) ran every lpf run, and two other benches failed at the place where the first had: the ready bench at ff_cold stopped on too small a step at 33.4 us ("trouble with node vref"), as VCM came back down through the ready window's upper edge, and the adcload bench's default transient operating point stopped at tt. gc_ready's two window nodes, ``below`` and ``under``, are as bare as ``unsettled`` was and now carry 10 fF each too; the adcload bench takes the lpf bench's 10 ns transient operating point. Both then ran (``signoff sim`` at ff_cold and tt).
+
+The third whole run, of this version (``signoff run signoff/lpf.toml``, 19.8 minutes, nothing else running), left typical samples 2 and 6 and ss_hot sample 1 without a value: the transient operating point of a frozen-code run at -40 C stopped on too small a step, with gear as well (each run by hand). Those rows stand pending (frozen_state). With the two capacitors added to gc_ready the same seeds gave other mismatch draws (nothing else changed between the two runs), and the ten typical samples moved from 0.96% sigma/mean and 9 mV of output offset sigma in the second run to 1.77% (eight samples) and 15 mV in the third; with the schematic core the same seeds had given 1.55% and 26 mV. Ten samples fix sigma only to about 25%, and these three sets of draws spread further than that, so the spread and THD rows are judged on whichever draws the netlist gives and neither is met with margin.
+
+One extracted lpf run took 291 s at tt and 288 to 595 s over the 22 runs (ss_hot the longest), each on its own core with all eight busy, against about 4.8 minutes at tt with the schematic, so it runs past the plan's 5 minutes of CPU at ss_hot. The whole configuration took 19.8 minutes, within CI's 30 with the rest of ``make test``, so the benches were not shortened.
 
 Supply step at the start of the calibration transient
 ------------------------------------------------------

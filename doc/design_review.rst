@@ -31,7 +31,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - Master-to-slave gm matching gave about 1.7% sigma of cutoff spread against 1.2%.
      - critical
      - The calibrated core M takes the gm_B place after the search, and core B0 is powered down.
-     - cutoff_spread; lpf bench prints code and swap_state. At Q = 0.707 f3dB follows gm_B (gm_Cfb / gm_Cd) / C2, so gm_A and gm_C's core drop out. What still spreads the calibrated cutoff is core M's gm in the filter against its gm in the search, moved by the offsets of cores A and C through the core's third-order term, and the comparator's offset. Ten typical samples gave 1.55% (lpf, schematic), and the row stays pending (design notes, Cutoff spread over mismatch).
+     - cutoff_spread; lpf bench prints code and swap_state. At Q = 0.707 f3dB follows gm_B (gm_Cfb / gm_Cd) / C2, so gm_A and gm_C's core drop out. What still spreads the calibrated cutoff is core M's gm in the filter against its gm in the search, moved by the offsets of cores A and C through the core's third-order term, and the comparator's offset. Ten typical samples gave 1.55% with the schematic core, and eight of them 1.77% with the extracted core (lpf), and the row stays pending (design notes, Cutoff spread over mismatch; Filter runs with the extracted core).
    * - 5
      - About 3.5 series nodes at 80 MHz each raised f3dB by 8 to 14% over corners.
      - critical
@@ -70,8 +70,8 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 12
      - THD and the eight-code linearity are bound to the extracted core, but the schematic benches alone judge them.
      - major
-     - gc_ota is drawn by layout/gc_ota.tcl from the kit's device generators, with a common-centroid input pair and matched fold sinks, squarers, I_X mirror and output legs. Its configuration runs DRC, LVS and the extraction (capacitance only). With the extracted core in every gm place, one lpf run took more than 12 minutes, so the filter's configuration still simulates the core's schematic, and ``make extract`` runs the lpf and tuning benches with the extracted core.
-     - ota_gm_phase on the extracted core (signoff/ota.toml), the finger fault and the kit-rule scripts (make test). THD and linearity on the extracted core stand in signoff/pending (extracted_filter).
+     - gc_ota is drawn by layout/gc_ota.tcl from the kit's device generators, with a common-centroid input pair and matched fold sinks, squarers, I_X mirror and output legs. Its configuration runs DRC, LVS and the extraction (capacitance only). The filter's configuration simulates the extracted core in every gm place, with its parallel fingers merged into one device each (tools/merge_fingers.py), because with every finger a device of its own gmin stepping failed and one lpf run took more than 12 minutes (design notes, Filter runs with the extracted core).
+     - ota_gm_phase on the extracted core (signoff/ota.toml), the finger fault and the kit-rule scripts (make test); thd at every corner and tuning_linearity at tt in signoff/lpf.toml, extracted core.
    * - 13
      - The master's CMFB injected its offset current on the plate side of the output chopper, so it integrated with one sign for all 16 periods (about 1.9% of gm for 50 nA).
      - major

@@ -31,10 +31,12 @@ XMdelay_reset delay no_bias VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; empties the cap
 XCdelay delay VSS cap_cmim w=9u l=9u ; 0.12 pF
 XMsettled_p unsettled delay VDDA VDDA sg13_hv_pmos w=0.3u l=4u ; long pair, little current through the slow edge
 XMsettled_n unsettled delay VSS VSS sg13_hv_nmos w=0.3u l=8u ; trips near half VDDA
+XCunsettled unsettled VSS cap_cmim w=2.6u l=2.6u ; 10 fF, the load its wiring will add; bare, ngspice stopped as it tripped at ff_cold
 
 * lower edge of the VCM window, 0.58 to 0.73 V
 XMlow_load below VCASP switched VDDA sg13_hv_pmos w=0.3u l=10u ; 0.5 uA from the VCASP diode
 XMlow_in below VCM VSS VSS sg13_hv_nmos w=1u l=1u ; near threshold at 0.5 uA
+XCbelow below VSS cap_cmim w=2.6u l=2.6u ; 10 fF, as on unsettled
 
 * upper edge of the VCM window, 1.17 to 1.32 V
 * The long input runs at a large overdrive, whose rise with temperature under
@@ -42,6 +44,7 @@ XMlow_in below VCM VSS VSS sg13_hv_nmos w=1u l=1u ; near threshold at 0.5 uA
 XMhigh_load under VCASP switched VDDA sg13_hv_pmos w=0.3u l=10u ; 0.5 uA from the VCASP diode
 XMhigh_in under VCM VSS VSS sg13_hv_nmos w=0.3u l=10u ; about 1.2 V of gate voltage at 0.5 uA
 XMhigh_off under enable_n VSS VSS sg13_hv_nmos w=0.3u l=0.5u ; defines the node while the bias is off
+XCunder under VSS cap_cmim w=2.6u l=2.6u ; 10 fF, as on unsettled
 XMabove_p above under VDDA VDDA sg13_hv_pmos w=0.3u l=1u ; minimum size, it only switches
 XMabove_n above under VSS VSS sg13_hv_nmos w=0.3u l=1u ; minimum size, it only switches
 

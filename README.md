@@ -23,27 +23,27 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-The figures below come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` of this version, at the corners of the specification. The filter's figures are from the schematics of every block. The drawn core's excess phase is given from both its schematic and its extracted netlist (wiring capacitance). The limits are the specification's.
+The figures below come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` of this version, at the corners of the specification. In the filter's configuration every gm place holds the drawn core gc_ota as extracted (wiring capacitance, each set of parallel fingers merged into one device by `tools/merge_fingers.py`); every other block is its schematic. The ota rows are given from both configurations: lpf.toml runs the merged netlist, ota.toml Magic's own. The limits are the specification's.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Code found | 24 | 43 | 42 | 11 | 0 to 63 | lpf |
-| -3 dB frequency after calibration (MHz) | 1.996 | 2.019 | 2.013 | 1.991 | 1.9 to 2.1 | lpf |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.953 to 1.959 | 2.015 to 2.035 | 1.995 to 2.013 | 1.985 to 2.010 | 1.9 to 2.1 | lpf |
-| Enable to calibrated and settled (us) | 16.50 | 16.70 | 17.18 | 16.28 | 20 | lpf |
-| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.7 | -44.2 | -44.8 | -40 | lpf |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 284.9 | 297.2 | 217.8 | 281.4 | 300 at tt | lpf (.noise) |
-| VDDA current after calibration (mA) | 0.825 | 0.988 | 0.598 | 0.764 | 1.2 at tt | lpf |
-| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning |
-| Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.8 | 45 | cmfb |
-| Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias |
-| Excess phase of gm at 2 MHz, schematic (deg) | 2.09 | 2.33 | 2.29 | 1.92 | 2.5 | ota |
-| Excess phase of gm at 2 MHz, extracted core (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota (ota.toml) |
-| gm r_out at 0.70 to 1.10 V | 2137 | 1283 | 2264 | 2015 | 1000 | ota |
+| Code found | 24 | 43 | 42 | 11 | 0 to 63 | lpf, extracted core |
+| -3 dB frequency after calibration (MHz) | 1.996 | 2.016 | 2.019 | 1.995 | 1.9 to 2.1 | lpf, extracted core |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.959 | 2.012 to 2.044 | 1.991 to 2.019 | 1.990 to 2.006 | 1.9 to 2.1 | lpf, extracted core |
+| Enable to calibrated and settled (us) | 16.50 | 16.70 | 17.18 | 16.28 | 20 | lpf, extracted core |
+| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.6 | -44.2 | -44.9 | -40 | lpf, extracted core |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 297.2 | 218.1 | 281.7 | 300 at tt | lpf (.noise), extracted core |
+| VDDA current after calibration (mA) | 0.825 | 0.988 | 0.598 | 0.764 | 1.2 at tt | lpf, extracted core |
+| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning, extracted core |
+| Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.7 | 45 | cmfb, extracted core |
+| Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias, schematic |
+| Excess phase of gm at 2 MHz (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota, extracted core (both configurations) |
+| gm r_out at 0.70 to 1.10 V | 2089 | 1220 | 2228 | 1975 | 1000 | ota, extracted core (lpf.toml) |
+| f3dB with the sampler against its equivalent load (%) | -0.09 | | | | 0.5 | adcload, extracted core |
 
-With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. The two fixed-seed mismatch samples at each other corner read 1.914 to 2.002 MHz. Over the ten typical samples (`signoff sim signoff/lpf.toml lpf --schematic --corner tt --samples 10`) f3dB spread 1.55% sigma/mean (1.915 to 2.015 MHz) against 1.2%, and THD read -27.6 to -47.8 dB, six of them above -40 dB. These two rows, the filter with the extracted core in its gm places, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
+With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch, eight of the ten typical samples spread 1.77% sigma/mean (1.909 to 2.014 MHz) against 1.2%, and read -31.2 to -46.6 dB of THD, six above -40 dB; typical samples 2 and 6 and ss_hot sample 1 gave no value, because the transient operating point of a frozen-code run at -40 C failed. The other corners' samples read 1.937 to 2.042 MHz. These rows, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
-One lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 4.8 minutes of wall time at tt, one ngspice thread, with all eight cores of this machine busy, and the whole CI (`.ci/run` on a clean clone) took 19.4 minutes.
+One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 4.9 minutes of wall time at tt, one ngspice thread, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` took 19.8 minutes.
 
 ## Set-up
 
@@ -65,7 +65,7 @@ make typical    # builds the logic and the Python environment, then runs the fil
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only) and runs the filter with the extracted core in every gm place at the typical corner. `make model` and `make tuning` are not built yet and stop with a message.
+`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only), merges its parallel fingers, and runs the lpf and tuning benches at the typical corner. `make model` and `make tuning` are not built yet and stop with a message.
 
 ## Files
 
@@ -75,7 +75,7 @@ make test       # unit tests, then signoff run on every configuration in signoff
 | `layout/` | the Magic Tcl script that draws gc_ota from the kit's device generators |
 | `rtl/` | `gc_cal.sv`, the calibration sequencer, and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that take their figures |
-| `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the divider generator and the plot scripts |
+| `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the finger merge of the extracted core (`merge_fingers.py`), the divider generator and the plot scripts |
 | `signoff/` | the configurations (`lpf.toml` for the filter, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | unit tests, test cases and planted faults |
