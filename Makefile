@@ -43,9 +43,10 @@ corners: all $(LAYOUT) $(MERGED)
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
 	signoff sim signoff/lpf.toml lpf --corner tt --samples 2
 
-plots: venv $(LAYOUT) $(MERGED)
-	signoff sim signoff/lpf.toml tuning --corner tt --samples 0
-	$(PYTHON) tools/plot_datasheet.py
+# draw the datasheet curves from the last make signoff
+plots: venv
+	$(PYTHON) tools/plot_datasheet.py build/signoff/lpf/spec
+	$(PYTHON) tools/plot_layout.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

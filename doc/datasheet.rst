@@ -8,7 +8,7 @@ Every figure below comes from a simulation with the IHP SG13G2 models and names 
 Operation
 ---------
 
-You drive EN high with CLK running. The search waits for the analog part: gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM lies inside 0.58 to 1.32 V, and RDY is combined with EN ahead of the logic's synchroniser. EN can therefore rise before VDDA or VREF, in any order. Once the analog part is ready, the logic waits 2 us for the bias and the common-mode loops to settle and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises 15.9 us after EN with every supply present (tt), 24 cycles after core M has taken the gm_B place, and the output is settled within 1% of a 2 MHz tone by 16.5 us. CODE holds the result. A new calibration runs only after EN has been low.
+You drive EN high with CLK running. The search waits for the analog part: gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM lies inside 0.58 to 1.32 V, and RDY is combined with EN ahead of the logic's synchroniser. EN can therefore rise before VDDA or VREF, in any order. Once the analog part is ready, the logic waits 2 us for the bias and the common-mode loops to settle and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises 15.9 us after EN with every supply present (tt), 24 cycles after core M has taken the gm_B place, and the output is settled within 1% of a 2 MHz tone by 16.5 us. CODE holds the result. A new calibration runs after EN has been low, and also when RDY drops, for example when VDDA or VREF is lost and comes back.
 
 Without a clock the logic stays idle, and the filter still filters through its own second transconductor at the DAC's reset code, but uncalibrated. Only DONE tells you that the cutoff has been trimmed.
 
@@ -64,61 +64,131 @@ If your ADC resets its sampling capacitors between samples, each output sees fs 
 Characteristics
 ---------------
 
+The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 3.0 V, 125 C), ss_cold (slow MOS, 3.0 V, -40 C) and ff_cold (fast MOS, 3.6 V, -40 C), each with its passives' corner. Every figure comes from ``signoff run signoff/lpf.toml`` or ``signoff run signoff/ota.toml`` of this version, or from ``signoff sim`` of the bench named, with the view given.
+
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - tt
-     - Worst over corners
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - Limit
-     - Run
-   * - -3 dB frequency after calibration
-     - 1.996 MHz
-     - 2.019 MHz (ss_cold)
-     - 1.9 to 2.1 MHz
+     - Bench, view
+   * - Code found
+     - 24
+     - 43
+     - 42
+     - 11
+     - 0 to 63
      - lpf, extracted core
-   * - f3dB with the code frozen over -40 to 125 C, 3.0 to 3.6 V
-     - 1.950 to 1.959 MHz
-     - 1.950 MHz (tt), 2.044 MHz (ss_hot)
-     - 1.9 to 2.1 MHz
+   * - -3 dB frequency after calibration (MHz)
+     - 1.996
+     - 2.016
+     - 2.019
+     - 1.995
+     - 1.9 to 2.1
      - lpf, extracted core
-   * - Enable to calibrated and settled
-     - 16.50 us
-     - 17.18 us (ss_cold)
-     - 20 us
+   * - f3dB with the code frozen over -40 to 125 C and 3.0 to 3.6 V (MHz)
+     - 1.950 to 1.959
+     - 2.012 to 2.044
+     - 1.991 to 2.019
+     - 1.990 to 2.006
+     - 1.9 to 2.1
      - lpf, extracted core
-   * - Enable to settled with VDDA or VREF 3 us late
-     - 19.48 us
+   * - Enable to calibrated and settled (us)
+     - 16.50
+     - 16.70
+     - 17.18
+     - 16.28
+     - 20
+     - lpf, extracted core
+   * - THD, 150 mV peak differential at 100 kHz (dB)
+     - -49.4
+     - -55.6
+     - -44.2
+     - -44.9
+     - -40
+     - lpf, extracted core
+   * - Output noise, 1 kHz to 10 MHz, from .noise (uVrms)
+     - 285.0
+     - 297.2
+     - 218.1
+     - 281.7
+     - 300 at tt
+     - lpf, extracted core
+   * - VDDA current after calibration (mA)
+     - 0.825
+     - 0.988
+     - 0.598
+     - 0.764
+     - 1.2 at tt
+     - lpf, extracted core
+   * - f3dB against code, worst deviation from a line (%)
+     - 0.56
      -
-     - 20 us
-     - lpf, extracted core
-   * - THD, 150 mV peak differential at 100 kHz
-     - -49.4 dB
-     - -44.2 dB (ss_cold)
-     - -40 dB
-     - lpf, extracted core
-   * - Output noise, 1 kHz to 10 MHz, from .noise
-     - 285.0 uVrms
-     - 297.2 uVrms (ss_hot)
-     - 300 uVrms at tt
-     - lpf, extracted core
-   * - VDDA current after calibration
-     - 0.825 mA
-     - 0.988 mA (ss_hot)
-     - 1.2 mA at tt
-     - lpf, extracted core
-   * - f3dB against code, deviation from a line
-     - 0.56%
      -
-     - 3% at tt
+     -
+     - 3 at tt
      - tuning, extracted core
-   * - Excess phase of one core's gm at 2 MHz
-     - 2.09 degrees
-     - 2.34 degrees (ss_hot)
-     - 2.5 degrees
+   * - Smallest CMFB phase margin (degrees)
+     - 73.9
+     - 76.0
+     - 75.3
+     - 70.7
+     - 45
+     - cmfb, extracted core
+   * - Excess phase of one core's gm at 2 MHz (degrees)
+     - 2.09
+     - 2.34
+     - 2.29
+     - 1.91
+     - 2.5
      - ota, extracted core
+   * - Comparator decision at 1 mV (ns)
+     - 5.14
+     - 7.70
+     - 5.07
+     - 3.75
+     - 20
+     - comp, schematic
+   * - DAC settling to half an LSB after a code step (ns)
+     - 21
+     - 41
+     - 15
+     - 141
+     - 375
+     - idac_settle, schematic
 
-The figures come from ``signoff run signoff/lpf.toml`` and ``signoff run signoff/ota.toml`` of this version. The noise is that of .noise at the calibrated state; ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included (its clock is gated off after the search).
+With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt and the output settled by 19.5 us. The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
+
+Timing
+------
+
+The calibration logic counts cycles of the 16 MHz clock (T = 62.5 ns) once EN and RDY are both high. These counts are those of the RTL, as its own bench checks them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+   * - enable synchronised
+     - 3
+   * - bias and common-mode settling, PRESET high
+     - 32
+   * - each bit: preset while the trial code settles
+     - 12
+   * - each bit: integration, CHOP toggled after 8
+     - 16
+   * - each bit: strobe and decision
+     - 2
+   * - six bits, most significant first
+     - 180
+   * - swap of core M into the gm_B place, then DONE
+     - 24
+   * - EN and RDY high to DONE
+     - 239 (14.94 us)
 
 Curves
 ------

@@ -231,6 +231,38 @@ The first whole run with it (``signoff run signoff/lpf.toml``, 21.6 minutes) lef
 
 The frozen-code operating points remain the bench's weak part. A 1 GOhm shunt on the internal nodes of any one of gc_bias, gc_cmfb, gc_comp, gc_idac or gc_lsup let gmin stepping converge at the tuning bench's code 9, so the failures sit at the edge of what Newton's stepping reaches, not in one block. The frozen state holds nodes that only leakage defines: core B0 while it is off, the master's open switches, its CMFB and comparator while disabled, and the level shifters' hold paths at nanoamperes. Where the transient operating point takes over, it leaves those nodes with the charge of its own power-up. For typical sample 3 at -40 C and 3.6 V it read a DC gain of 0.851 and 2.249 MHz with the capacitor on ``unsettled`` in place, against 1.958 MHz in 5 ns steps without it, in a state where the outputs differ by 19.5 mV. The rows that the drift runs feed are judged at the four corners without mismatch. Clamping the off core's and the switches' floating nodes is the fix at the cause; it changes gc_ota, which is drawn, and is not done yet (pending, frozen_state).
 
+The failing operating points were then taken out of the bench and run on their own: the lpf deck's netlist with the found state forced as in its frozen-code runs, one fresh ngspice session for each operating point, with Newton, gmin and source stepping and the 10 ns transient operating point as in the deck (extracted core, tt, the typical seeds). At -40 C and 3.0 V every one of ten seeds converged by dynamic gmin stepping in about 10 s. At -40 C and 3.6 V seeds 2, 6 and 9 failed after about 170 s, and seeds 3, 8 and 10 needed the transient operating point, so the failures are not a matter of the session's history. In the failing runs the kit's rppd units of gc_divider report voltages beyond their vmax during source stepping, and every node then reads NaN. Each change below was run on the six hard seeds (2, 3, 6, 8, 9 and 10), the last but one on all ten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (diagnostic only, not kept)
+     - Seeds that failed
+   * - none
+     - 2, 6, 9
+   * - 1 GOhm to VSS on the internal nodes of every gc_ota (tail, cell nodes, squarer drains, leg drains)
+     - 9
+   * - 1 GOhm on the internal nodes of every gc_cmfb
+     - 10
+   * - 1 GOhm on the internal nodes of every gc_lsup
+     - 3, 9
+   * - 1 GOhm on the leakage-defined nodes of gc_ota, gc_cmfb, gc_lsup, gc_calsw, gc_comp and gc_ready together
+     - 6, 9
+   * - gc_divider's units as ideal 219 Ohm resistors
+     - 3, 6, 8
+   * - gc_comp's tail clamp four times wider (seed 2 only)
+     - none
+   * - gc_bias's start-up load 1 um by 5 um instead of 0.5 um by 30 um, so that the zero-current state lies further from a solution
+     - 6, 8
+   * - the calibration logic and its bridges removed
+     - none (five of six by the transient operating point)
+   * - only the logic's output bridge removed
+     - 6
+   * - only the logic's input bridge disconnected
+     - 2, 6
+
+No block and no element of the netlist holds the failures: each change moves which seeds fail, and a change that removes drawn mismatch (the ideal divider) gives other draws to every device after it. Defining every leakage-defined node with a shunt, the fix that the frozen state seemed to call for, still left two of ten seeds failing, so clamping them in the drawn core was not done. The operating point at -40 C and 3.6 V stays at the edge of what Newton's stepping reaches with the kit's compiled MOS model, and the rows that need it over mismatch stay pending (frozen_state).
+
 The second whole run (``signoff run signoff/lpf.toml``, 17.3 minutes) ran every lpf run, and two other benches failed at the place where the first had: the ready bench at ff_cold stopped on too small a step at 33.4 us ("trouble with node vref"), as VCM came back down through the ready window's upper edge, and the adcload bench's default transient operating point stopped at tt. gc_ready's two window nodes, ``below`` and ``under``, are as bare as ``unsettled`` was and now carry 10 fF each too; the adcload bench takes the lpf bench's 10 ns transient operating point. Both then ran (``signoff sim`` at ff_cold and tt).
 
 The third whole run, of this version (``signoff run signoff/lpf.toml``, 19.8 minutes, nothing else running), left typical samples 2 and 6 and ss_hot sample 1 without a value: the transient operating point of a frozen-code run at -40 C stopped on too small a step, with gear as well (each run by hand). Those rows stand pending (frozen_state). With the two capacitors added to gc_ready the same seeds gave other mismatch draws (nothing else changed between the two runs), and the ten typical samples moved from 0.96% sigma/mean and 9 mV of output offset sigma in the second run to 1.77% (eight samples) and 15 mV in the third; with the schematic core the same seeds had given 1.55% and 26 mV. Ten samples fix sigma only to about 25%, and these three sets of draws spread further than that, so the spread and THD rows are judged on whichever draws the netlist gives and neither is met with margin.
@@ -280,3 +312,19 @@ vlnggen output name
 -------------------
 
 ngspice's vlnggen takes the name of its library from a ``.v`` argument only, so the SystemVerilog sources gave a library named ``.so``. The Makefile renames it to ``gc_cal_cosim.so``.
+
+Block benches in the configuration
+----------------------------------
+
+The comparator, DAC and divider benches had run only by hand, so nothing showed when they broke. They now have rows of their own in the filter's configuration. At every corner (``signoff sim`` of comp, idac, idac_settle and divider, schematic), gc_comp resolved -1, +1 and -1 mV in turn and decided in 3.75 to 7.70 ns (ss_hot the slowest), so its systematic offset is below 1 mV. The DAC spans 2.498 times its base current with a largest step error of 0.002 LSB, and its output settles to half an LSB in 15 to 141 ns after the code steps 31 to 32 and 32 to 0, against the 750 ns preset in which a trial code settles (ff_cold the slowest). The divider's ratio is 8 at every corner and spreads 0.18% sigma over ten samples, against the plan's 0.3%.
+
+The DAC's settling has a bench of its own, because the level sweep of the first DAC bench drives the bits from behavioural sources that step without an edge, and ngspice stopped on too small a step when those sources switched in a transient. The settling bench drives the bits with 2 ns edges. The CMFB unit bench was removed, because the cmfb bench measures the three loops in the whole filter and carries the CMFB polarity fault.
+
+Logic bench
+-----------
+
+``tests/logic/run.sh all`` runs two Icarus benches of gc_cal and prints their failure counts, as the logic bench of the filter's configuration. The first wraps gc_cal around a model of the master and the comparator, in which gm rises with the code, the integral adds the gm of the code present in each integrating cycle, and the comparator reads high at the strobe when the integral is positive. A 2.5 uS offset in the model cancels only under an exact eight-and-eight chop, so a misplaced chop moves the found code. The bench runs 191 targets (below code 0, above code 63, and halfway, 2% below and 2% above every code step), compares every output with the schedule at every cycle, checks that the gated clock has no edge for 256 cycles after DONE while the comparator toggles, restarts the search by dropping EN or RDY at seven points of the sequence, and holds the comparator stuck at either level. It read 0 failures in 624 checks in 0.6 s. The reset test starts every register unknown and counts the output bits that are unknown or floating while EN or RDY is low, through a calibration and after it. It read 0.
+
+With the bit decision inverted (``tests/faults/cal_bit_decision.patch`` on a copy) the bench read 415 failures. Other one-line slips tried on copies and then deleted read 269 (chop one cycle late), 1 (clock gate removed), 10 (restart on EN only), 207 (swap or start-up one cycle short), and 7 unknown outputs (code and strobe left out of the reset).
+
+The bench follows the RTL where it differs from the plan's sequence. The enable takes three clock edges to start the sequence (two synchroniser stages and one idle cycle), so the first trial code comes 33 cycles after the synchronised enable. PRESET stays high through the 32 start-up cycles and the first bit's 12, CHOP stays high from the eighth integrating cycle through the strobe, and DONE follows the swap by 24 cycles, 239 cycles (14.94 us) after EN and RDY are both high. The search keeps the largest code whose gm is still below the target, one code below the smallest code that reaches it, which C_M's half-LSB centring allows for.

@@ -14,11 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gcmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LPF = ROOT / "build/signoff/lpf.sim.lpf/spec/lpf/tt"
-TUNING = ROOT / "build/signoff/lpf.sim.tuning/spec/tuning/tt"
+RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/lpf/spec"
+LPF = RUN / "lpf/tt"
+TUNING = RUN / "tuning/tt"
 OUT = ROOT / "doc/img"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CODES = (0, 9, 18, 27, 36, 45, 54, 63)
-NOTE = "schematic, lpf bench at tt"
+NOTE = "extracted core, lpf bench at tt"
 
 
 def save(figure, name):
@@ -29,16 +31,18 @@ def save(figure, name):
 
 
 def response():
-    ac = gcmeas.read_table(LPF / "ac.txt", 2)
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.semilogx(ac[:, 0], 20 * np.log10(ac[:, 1] / ac[0, 1]))
+    for corner in CORNERS:
+        ac = gcmeas.read_table(RUN / "lpf" / corner / "ac.txt", 2)
+        axis.semilogx(ac[:, 0], 20 * np.log10(ac[:, 1] / ac[0, 1]), label=corner, linewidth=1)
     axis.axhline(-3, color="grey", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-60, 5)
-    axis.set_title(f"Response at the calibrated code ({NOTE})", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.set_title("Response at the calibrated code (extracted core, lpf bench)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    save(figure, "response_tt.png")
+    save(figure, "response_corners.png")
 
 
 def calibration():
@@ -77,7 +81,7 @@ def tuning():
     axis.set_xlabel("code")
     axis.set_ylabel("f3dB (MHz)")
     axis.legend(fontsize=8)
-    axis.set_title("Cutoff against code (schematic, tuning bench at tt)", fontsize=9)
+    axis.set_title("Cutoff against code (extracted core, tuning bench at tt)", fontsize=9)
     axis.grid(True, linewidth=0.3)
     save(figure, "tuning_tt.png")
 
@@ -90,7 +94,7 @@ def main():
         noise()
         tuning()
     except gcmeas.MeasureError as error:
-        print(f"error: {error}; run make typical and the tuning bench first")
+        print(f"error: {error}; run make signoff first")
         sys.exit(1)
 
 
