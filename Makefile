@@ -79,8 +79,14 @@ $(MERGED): $(LAYOUT) tools/merge_fingers.py | venv
 extract: all layout $(MERGED)
 	signoff sim signoff/lpf.toml lpf tuning --corner tt --samples 0
 
-model tuning:
-	@echo "make $@: not built yet; it stands in signoff/pending"; exit 1
+# fit the model and compare it with the transistors at every corner
+model: all $(MERGED)
+	signoff sim signoff/lpf.toml model --samples 0 --out build/model
+	cat build/model/spec/table.md
+
+# sweep every code on the model at every corner, with transistor spot checks
+tuning: all $(MERGED)
+	$(PYTHON) model/tuning_sweep.py
 
 clean:
 	rm -rf build

@@ -190,6 +190,64 @@ The calibration logic counts cycles of the 16 MHz clock (T = 62.5 ns) once EN an
    * - EN and RDY high to DONE
      - 239 (14.94 us)
 
+Behavioural model
+-----------------
+
+``model/gc_lpf.va`` is a Verilog-A model of the filter for system simulation, compiled by OpenVAF. It is linear and continuous-time, with the code as a parameter. It computes I_X = ix_base + ix_step x code, gm = kt x I_X + gm0 for every transconductor, one first-order lag a core for its excess phase at 2 MHz, and the two capacitor nodes with their common mode held at VCM. It has no distortion, noise or calibration sequence, so you set the code that the calibration would find (the table above gives it at each corner).
+
+Its ports are inp, inn, outp, outn, vcm and vss. The outputs are node Y, so you attach the ADC's load outside it, as for the IP. Compile it with ``openvaf model/gc_lpf.va``, load the result in ngspice with ``pre_osdi gc_lpf.osdi``, and instantiate it as ``N1 inp inn outp outn vcm 0 lpf`` with ``.model lpf gc_lpf code=24`` and the parameters of your corner. ``make model`` fits them from block simulations of gc_ota, gc_idac and the node loads at every corner and compares the model's f3dB at code 32 with a whole-filter AC run of the transistors. These are the fitted values of this version (``signoff sim signoff/lpf.toml model``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ix_base (uA)
+     - 3.939
+     - 4.670
+     - 2.690
+     - 3.617
+   * - ix_step (nA)
+     - 93.65
+     - 111.03
+     - 63.97
+     - 85.99
+   * - kt (uS/uA)
+     - 6.843
+     - 5.098
+     - 9.397
+     - 8.494
+   * - gm0 (uS)
+     - 7.197
+     - 6.669
+     - 4.192
+     - 6.077
+   * - phase_deg (degrees at 2 MHz)
+     - 2.079
+     - 2.329
+     - 2.277
+     - 1.901
+   * - cx, node X, one side (pF)
+     - 11.650
+     - 12.786
+     - 12.791
+     - 10.507
+   * - cy, node Y, one side without the load (pF)
+     - 5.233
+     - 5.723
+     - 5.721
+     - 4.737
+   * - f3dB at code 32, model against transistors (MHz)
+     - 2.218, 2.215
+     - 1.787, 1.781
+     - 1.789, 1.789
+     - 2.725, 2.726
+
+The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning`` compares the two at eight codes across the range at every corner and records the result in the tuning table (``doc/model_tuning_table.rst``).
+
 Curves
 ------
 

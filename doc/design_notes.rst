@@ -328,3 +328,19 @@ Logic bench
 With the bit decision inverted (``tests/faults/cal_bit_decision.patch`` on a copy) the bench read 415 failures. Other one-line slips tried on copies and then deleted read 269 (chop one cycle late), 1 (clock gate removed), 10 (restart on EN only), 207 (swap or start-up one cycle short), and 7 unknown outputs (code and strobe left out of the reset).
 
 The bench follows the RTL where it differs from the plan's sequence. The enable takes three clock edges to start the sequence (two synchroniser stages and one idle cycle), so the first trial code comes 33 cycles after the synchronised enable. PRESET stays high through the 32 start-up cycles and the first bit's 12, CHOP stays high from the eighth integrating cycle through the strobe, and DONE follows the swap by 24 cycles, 239 cycles (14.94 us) after EN and RDY are both high. The search keeps the largest code whose gm is still below the target, one code below the smallest code that reaches it, which C_M's half-LSB centring allows for.
+
+Model fit
+---------
+
+The model bench (``model/model_bench.py``) runs gc_bias driving one extracted gc_ota with its second output legs at eleven values of I_X from 2.5 to 14 uA, gc_idac over its 64 codes, and the pin capacitances of the cores, the second legs and the CMFB inputs, each with both sides driven in antiphase. Driving one side alone gave a negative capacitance at the CMFB pins, because they are its outputs too. Side by side it runs the whole transistor filter at code 32, as the tuning bench does, then compiles and runs the model.
+
+The core's gm/I_X falls by 7.7 to 13.3% over the DAC's range (ss_cold to ss_hot), so gm is not proportional to I_X. A fit through the origin missed the transistors' f3dB at code 32 by 3.9% at tt. K_T taken locally at code 32 met the row (0.27 to 0.63%), but the model then drifted from -7.4% at code 0 to +6.3% at code 63 at tt. The model now carries gm = K_T x I_X + gm_0, fitted over the DAC's range, whose line lies within 0.28 to 0.74% of the core's gm. The f3dB at code 32 then agreed within 0.02 to 0.31% at the four corners (``signoff sim signoff/lpf.toml model``). A run takes about 40 to 80 s at a corner.
+
+With one bit-5 leg of the DAC output that feeds core M at half width (``tests/faults/idac_leg.patch`` on a copy), the fitted step fell from 93.65 to 84.87 nA a code, the DAC line's deviation rose from 0.014% to 2.75%, the transistors' f3dB at code 32 fell to 1.758 MHz, and model_agreement read 23.4% (tt, with the model's earlier local K_T).
+
+Logic flow
+----------
+
+``flow/run.sh`` takes gc_cal through the kit's OpenROAD flow for ihp-sg13g2 (slang front end, slow and fast Liberty repaired together, a 5% derate in the SDC) in about 70 s, with 194 cells on a die 128.7 um square. It times the routed design at each corner in its own OpenROAD session, with one Liberty, the flow's parasitics and the SDC, and reads the routing violations from the detailed router's report. It read 0.329 ns of worst slack at the slow corner, 0.108 ns at the fast one and no routing violation (``signoff sim signoff/lpf.toml flow``). Both worst slacks are output hold checks against the mean clock arrival; the clocked setup slack is about 59 ns. The flow's own LVS step is left out, because the platform names no LVS deck as installed and the step runs nothing.
+
+Without further constraints, OpenSTA traced the clock through the clock gate's enable latch into the gated clock, which gave the gated registers a false latency of 1.3 to 1.5 ns at the slow corner. The SDC therefore puts a combinational generated clock on the gate's output. The clock tree then no longer balances the three ungated registers against the gated ones, which leaves about 0.3 ns of skew at the fast corner, and the flow added two hold buffers on the synchroniser's reset net. EN and RDY are asynchronous to the clock and are bounded by a 10 ns maximum delay without a hold check. Both corners are timed with the one parasitic extraction that the flow writes.

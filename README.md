@@ -40,6 +40,12 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 | Excess phase of gm at 2 MHz (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota, extracted core (both configurations) |
 | gm r_out at 0.70 to 1.10 V | 2089 | 1220 | 2228 | 1975 | 1000 | ota, extracted core (lpf.toml) |
 | f3dB with the sampler against its equivalent load (%) | -0.09 | | | | 0.5 | adcload, extracted core |
+| Comparator decision at 1 mV (ns) | 5.14 | 7.70 | 5.07 | 3.75 | 20 | comp, schematic |
+| DAC range, I_X at code 63 against code 0 | 2.498 | 2.498 | 2.498 | 2.498 | 2.45 to 2.55 | idac, schematic |
+| DAC settling to half an LSB (ns) | 21 | 41 | 15 | 141 | 375 | idac_settle, schematic |
+| Divider ratio, target against step | 8.000 | 8.000 | 8.000 | 8.000 | 7.99 to 8.01 | divider, schematic |
+| Model f3dB against the transistors at code 32 (%) | 0.16 | 0.31 | 0.02 | 0.05 | 3 | model, Verilog-A against extracted core |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
 
 With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch, eight of the ten typical samples spread 1.77% sigma/mean (1.909 to 2.014 MHz) against 1.2%, and read -31.2 to -46.6 dB of THD, six above -40 dB; typical samples 2 and 6 and ss_hot sample 1 gave no value, because the transient operating point of a frozen-code run at -40 C failed. The other corners' samples read 1.937 to 2.042 MHz. These rows, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
@@ -65,7 +71,7 @@ make typical    # builds the logic and the Python environment, then runs the fil
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make plots` redraws the datasheet curves from the last typical lpf run and a fresh tuning run. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only), merges its parallel fingers, and runs the lpf and tuning benches at the typical corner. `make model` and `make tuning` are not built yet and stop with a message.
+`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only), merges its parallel fingers, and runs the lpf and tuning benches at the typical corner. `make model` fits the Verilog-A model at every corner from its own block runs and compares its f3dB at code 32 with a whole-filter AC run of the transistors. `make tuning` sweeps all 64 codes on the model at every corner with transistor spot checks at eight codes, and writes `doc/model_tuning_table.rst` and `doc/img/model_tuning.png`; it is not part of CI. `make plots` redraws the datasheet curves from the run folders of the last `make signoff`.
 
 ## Files
 
@@ -74,10 +80,12 @@ make test       # unit tests, then signoff run on every configuration in signoff
 | `ip/` | one hand-written SPICE subcircuit a block; `gc_master`, `gc_biquad` and `gc_analog` are the levels above |
 | `layout/` | the Magic Tcl script that draws gc_ota from the kit's device generators |
 | `rtl/` | `gc_cal.sv`, the calibration sequencer, and its d_cosim wrapper |
+| `model/` | the Verilog-A model of the filter (`gc_lpf.va`), its fit and comparison bench, and the tuning sweep |
+| `flow/` | the script that takes gc_cal through the kit's OpenROAD flow |
 | `benches/` | ngspice decks and the scripts that take their figures |
 | `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the finger merge of the extracted core (`merge_fingers.py`), the divider generator and the plot scripts |
 | `signoff/` | the configurations (`lpf.toml` for the filter, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | unit tests, test cases and planted faults |
+| `tests/` | unit tests, test cases, the logic benches (`tests/logic/`) and planted faults |
 
 Every open item stands in `signoff/pending` with its reason, and CI prints that list.
