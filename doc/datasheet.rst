@@ -246,20 +246,22 @@ Its ports are inp, inn, outp, outn, vcm and vss. The outputs are node Y, so you 
      - 1.789, 1.789
      - 2.725, 2.726
 
-The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning`` compares the two at eight codes across the range at every corner and records the result in the tuning table (``doc/model_tuning_table.rst``).
+The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning`` compared the two at nine codes across the range at every corner, where they agreed within 1.92% (tuning table, ``doc/model_tuning_table.rst``).
 
 Curves
 ------
 
-The curves are drawn by ``tools/plot_datasheet.py`` (``make plots``) from the typical runs of the lpf and tuning benches. The committed pictures come from an earlier version's typical runs with the core's schematic; they were not redrawn with the extracted core, whose typical figures differ from them by 0.01% in f3dB, 0.2 uVrms in noise and 0.03 dB in THD. The last picture is the drawn core, from ``tools/plot_layout.py``.
+``tools/plot_datasheet.py`` (``make plots``) draws the first four curves from the run folders of ``signoff run signoff/lpf.toml`` of this version (extracted core): the response at the calibrated code at every corner, the calibration transient, the output noise density and the tuning bench's eight codes at tt. ``model/tuning_sweep.py`` (``make tuning``) draws the model's f3dB over all 64 codes with the transistors' spot checks, and ``tools/plot_layout.py`` the drawn core.
 
-.. image:: img/response_tt.png
+.. image:: img/response_corners.png
 
 .. image:: img/calibration_tt.png
 
+.. image:: img/noise_tt.png
+
 .. image:: img/tuning_tt.png
 
-.. image:: img/noise_tt.png
+.. image:: img/model_tuning.png
 
 .. image:: img/gc_ota_layout.png
 
@@ -300,6 +302,6 @@ Limitations
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
 - The cutoff spreads 1.77% sigma/mean over the typical mismatch samples against 1.2%, and THD over mismatch misses -40 dB in six of eight (above).
-- In three mismatch samples the operating point of a frozen-code run at -40 C failed in simulation, and where the transient operating point takes over, nodes that only leakage defines while core B0 and the master are off keep the charge of its power-up. Those samples give no figure.
+- In three mismatch samples the operating point of a frozen-code run at -40 C and 3.6 V failed in simulation, so those samples give no figure. The same operating points fail when run on their own, and no single block was found to hold the failure.
 - At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives, and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
-- The Verilog-A model, the logic's own bench, the OpenROAD flow of the logic and the second cutoff range are not built yet.
+- The second, programmable cutoff range is not defined yet.

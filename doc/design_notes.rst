@@ -336,7 +336,9 @@ The model bench (``model/model_bench.py``) runs gc_bias driving one extracted gc
 
 The core's gm/I_X falls by 7.7 to 13.3% over the DAC's range (ss_cold to ss_hot), so gm is not proportional to I_X. A fit through the origin missed the transistors' f3dB at code 32 by 3.9% at tt. K_T taken locally at code 32 met the row (0.27 to 0.63%), but the model then drifted from -7.4% at code 0 to +6.3% at code 63 at tt. The model now carries gm = K_T x I_X + gm_0, fitted over the DAC's range, whose line lies within 0.28 to 0.74% of the core's gm. The f3dB at code 32 then agreed within 0.02 to 0.31% at the four corners (``signoff sim signoff/lpf.toml model``). A run takes about 40 to 80 s at a corner.
 
-With one bit-5 leg of the DAC output that feeds core M at half width (``tests/faults/idac_leg.patch`` on a copy), the fitted step fell from 93.65 to 84.87 nA a code, the DAC line's deviation rose from 0.014% to 2.75%, the transistors' f3dB at code 32 fell to 1.758 MHz, and model_agreement read 23.4% (tt, with the model's earlier local K_T).
+``make tuning`` (``model/tuning_sweep.py``) then ran the model over all 64 codes and the transistors at codes 0, 9, 18, 27, 32, 36, 45, 54 and 63 at every corner. The model stayed within 1.89% (tt), 1.87% (ss_hot), 1.92% (ss_cold) and 1.77% (ff_cold) of the transistors at those codes. The table is ``doc/model_tuning_table.rst``.
+
+With one bit-5 leg of the DAC output that feeds core M at half width (``tests/faults/idac_leg.patch`` on a copy), the fitted step fell from 93.65 to 84.87 nA a code, the DAC line's deviation rose from 0.014% to 2.75%, the transistors' f3dB at code 32 fell to 1.758 MHz, and model_agreement read 23.4% (tt, with the model's earlier local K_T). The tuning line then read 9.75% from straight against 3% (``signoff sim`` of tuning at tt on the patched copy), and the configuration judges the fault on that row, because it runs once at tt, where the model bench runs at four corners with two ngspice runs each.
 
 Logic flow
 ----------

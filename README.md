@@ -49,7 +49,7 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 
 With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch, eight of the ten typical samples spread 1.77% sigma/mean (1.909 to 2.014 MHz) against 1.2%, and read -31.2 to -46.6 dB of THD, six above -40 dB; typical samples 2 and 6 and ss_hot sample 1 gave no value, because the transient operating point of a frozen-code run at -40 C failed. The other corners' samples read 1.937 to 2.042 MHz. These rows, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
-One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 4.9 minutes of wall time at tt, one ngspice thread, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` took 19.8 minutes.
+One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 382 s of wall time at tt and 297 to 699 s over the 24 lpf runs, one ngspice thread each, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` took 24.0 minutes, while a model tuning sweep ran on one core for its first few minutes. The four planted faults (a CMFB sense pair of the wrong polarity, a DAC leg of the wrong width, an input-pair finger on the wrong gate net and an inverted bit decision in gc_cal) were caught in that run and in `signoff run signoff/ota.toml`. The DAC leg was then judged on the model's agreement; it is now judged on the tuning line, which is one run at tt and read 9.75% against 3% on a patched copy.
 
 ## Set-up
 
