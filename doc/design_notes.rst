@@ -323,7 +323,7 @@ The DAC's settling has a bench of its own, because the level sweep of the first 
 Logic bench
 -----------
 
-``tests/logic/run.sh all`` runs two Icarus benches of gc_cal and prints their failure counts, as the logic bench of the filter's configuration. The first wraps gc_cal around a model of the master and the comparator, in which gm rises with the code, the integral adds the gm of the code present in each integrating cycle, and the comparator reads high at the strobe when the integral is positive. A 2.5 uS offset in the model cancels only under an exact eight-and-eight chop, so a misplaced chop moves the found code. The bench runs 191 targets (below code 0, above code 63, and halfway, 2% below and 2% above every code step), compares every output with the schedule at every cycle, checks that the gated clock has no edge for 256 cycles after DONE while the comparator toggles, restarts the search by dropping EN or RDY at seven points of the sequence, and holds the comparator stuck at either level. It read 0 failures in 624 checks in 0.6 s. The reset test starts every register unknown and counts the output bits that are unknown or floating while EN or RDY is low, through a calibration and after it. It read 0.
+``tests/logic/run.sh all`` runs two Icarus benches of gc_cal and prints their failure counts, as the logic bench of the filter's configuration. The first wraps gc_cal around a model of the master and the comparator, in which gm rises with the code, the integral adds the gm of the code present in each integrating cycle, and the comparator reads high at the strobe when the integral is positive. A 2.5 uS offset in the model cancels only under an exact eight-and-eight chop, so a misplaced chop moves the found code. The bench runs 191 targets (below code 0, above code 63, and halfway, 2% below and 2% above every code step), compares every output with the schedule at every cycle, checks that the gated clock has no edge for 256 cycles after DONE while the comparator toggles, restarts the search by dropping EN or RDY at seven points of the sequence, and holds the comparator stuck at either level. It read 0 failures in 624 checks in 0.6 s. Both benches first printed their counts as ``logic.failures`` and ``logic.unknown_outputs``, which signoff does not read, because it files a bench's bare names under the bench's own name, so the rows would have had no value. They now print ``failures`` and ``unknown_outputs`` under one command bench named logic, and the flow script prints its three figures the same way. The reset test starts every register unknown and counts the output bits that are unknown or floating while EN or RDY is low, through a calibration and after it. It read 0.
 
 With the bit decision inverted (``tests/faults/cal_bit_decision.patch`` on a copy) the bench read 415 failures. Other one-line slips tried on copies and then deleted read 269 (chop one cycle late), 1 (clock gate removed), 10 (restart on EN only), 207 (swap or start-up one cycle short), and 7 unknown outputs (code and strobe left out of the reset).
 
@@ -334,7 +334,7 @@ Model fit
 
 The model bench (``model/model_bench.py``) runs gc_bias driving one extracted gc_ota with its second output legs at eleven values of I_X from 2.5 to 14 uA, gc_idac over its 64 codes, and the pin capacitances of the cores, the second legs and the CMFB inputs, each with both sides driven in antiphase. Driving one side alone gave a negative capacitance at the CMFB pins, because they are its outputs too. Side by side it runs the whole transistor filter at code 32, as the tuning bench does, then compiles and runs the model.
 
-The core's gm/I_X falls by 7.7 to 13.3% over the DAC's range (ss_cold to ss_hot), so gm is not proportional to I_X. A fit through the origin missed the transistors' f3dB at code 32 by 3.9% at tt. K_T taken locally at code 32 met the row (0.27 to 0.63%), but the model then drifted from -7.4% at code 0 to +6.3% at code 63 at tt. The model now carries gm = K_T x I_X + gm_0, fitted over the DAC's range, whose line lies within 0.28 to 0.74% of the core's gm. The f3dB at code 32 then agreed within 0.02 to 0.31% at the four corners (``signoff sim signoff/lpf.toml model``). A run takes about 40 to 80 s at a corner.
+The core's gm/I_X falls by 7.7 to 13.3% over the DAC's range (ss_cold to ss_hot), so gm is not proportional to I_X. A fit through the origin missed the transistors' f3dB at code 32 by 3.9% at tt. K_T taken locally at code 32 met the row (0.27 to 0.63%), but the model then drifted from -7.4% at code 0 to +6.3% at code 63 at tt. The model now carries gm = K_T x I_X + gm_0, fitted over the DAC's range, whose line lies within 0.28 to 0.74% of the core's gm. The model's f3dB at code 32 then agreed with the transistors' (extracted core in every gm place) within 0.02 to 0.31% at the four corners (``signoff sim signoff/lpf.toml model``). A run takes about 40 to 80 s at a corner.
 
 ``make tuning`` (``model/tuning_sweep.py``) then ran the model over all 64 codes and the transistors at codes 0, 9, 18, 27, 32, 36, 45, 54 and 63 at every corner. The model stayed within 1.89% (tt), 1.87% (ss_hot), 1.92% (ss_cold) and 1.77% (ff_cold) of the transistors at those codes. The table is ``doc/model_tuning_table.rst``.
 

@@ -20,19 +20,6 @@ def _finite(values, name):
     return values
 
 
-def fit_kt(ix, gm):
-    """K_T of gm = K_T x I_X, least squares through the origin, and the worst relative residual."""
-    ix = _finite(ix, "I_X")
-    gm = _finite(gm, "gm")
-    if ix.shape != gm.shape:
-        raise MeasureError("gm and I_X differ in length")
-    if np.any(ix <= 0) or np.any(gm <= 0):
-        raise MeasureError("gm and I_X must be positive")
-    kt = float(np.dot(ix, gm) / np.dot(ix, ix))
-    residual = float(np.max(np.abs(gm / (kt * ix) - 1)))
-    return kt, residual
-
-
 def _gm_table(ix, gm):
     ix = _finite(ix, "I_X")
     gm = _finite(gm, "gm")

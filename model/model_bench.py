@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gcfit  # noqa: E402
 from gcfit import MeasureError  # noqa: E402
+from merge_fingers import MergeError, number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model/gc_lpf.va"
@@ -27,18 +28,16 @@ GM_HIGH = 14e-6
 GM_POINTS = 11
 RUN_SECONDS = 900
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 
 def progress(text):
     print(f"model: {text}", flush=True)
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return number(text)
+    except MergeError as error:
+        raise MeasureError(str(error)) from error
 
 
 def node_parts(path=BIQUAD):
@@ -194,44 +193,7 @@ def filter_deck(header, netlist, codes):
 .include {ROOT}/ip/gc_analog.spice
 .include {ROOT}/ip/gc_biquad.spice
 .include {ROOT}/ip/gc_master.spice
-
-.param codef={codes[0]}
-
-* supplies and reference
-VVDDA vdda 0 {{vdd}}
-VVDDD vddd 0 {{vddd}}
-VVREF vref_s 0 1.2
-RVREF vref_s vref 10
-
-* enabled, search finished, core M in the gm_B place
-VEN en 0 {{vddd}}
-VF5 code5 0 {{vddd*floor(codef/32)}}
-VF4 code4 0 {{vddd*(floor(codef/16) - 2*floor(codef/32))}}
-VF3 code3 0 {{vddd*(floor(codef/8) - 2*floor(codef/16))}}
-VF2 code2 0 {{vddd*(floor(codef/4) - 2*floor(codef/8))}}
-VF1 code1 0 {{vddd*(floor(codef/2) - 2*floor(codef/4))}}
-VF0 code0 0 {{vddd*(codef - 2*floor(codef/2))}}
-VSW swap 0 {{vddd}}
-VPR preset 0 0
-VCH chop 0 0
-VST strobe 0 0
-VCA calon 0 0
-
-* input at VCM through the source resistance
-VCMI cmi 0 0.9
-VDP dcp cmi dc 0 ac 0.5
-VDN dcn cmi dc 0 ac 0.5 180
-RINP dcp inp 1k
-RINN dcn inn 1k
-
-* the ADC's sampler as its AC equivalent
-CLP outp 0 0.5p
-CLN outn 0 0.5p
-RADCP outp vcm 1.64Meg
-RADCN outn vcm 1.64Meg
-
-XDUT vdda vddd 0 vref en inp inn outp outn vcm
-+ code5 code4 code3 code2 code1 code0 preset chop strobe swap calon cmp rdy gc_analog
+.include {ROOT}/benches/forced_filter.spice
 
 .control
 set num_threads=1

@@ -34,14 +34,12 @@ def write_case(name, columns):
 
 # transconductor
 
-def test_kt_proportional():
+def test_kt_proportional_is_flat():
     ix = np.linspace(4e-6, 12e-6, 9)
     path = write_case("model_gm_table.txt", [ix, 7.5 * ix])
     table = np.loadtxt(path)
-    kt, residual = gcfit.fit_kt(table[:, 0], table[:, 1])
-    assert kt == pytest.approx(7.5, rel=1e-9)
-    assert residual == pytest.approx(0, abs=1e-12)
     assert gcfit.local_kt(table[:, 0], table[:, 1], 7e-6) == pytest.approx(7.5, rel=1e-9)
+    assert gcfit.kt_spread(table[:, 0], table[:, 1], (4e-6, 12e-6)) == pytest.approx(0, abs=1e-12)
 
 
 def test_kt_with_offset_is_local():

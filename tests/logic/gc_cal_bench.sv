@@ -158,14 +158,19 @@ module gc_cal_bench;
     check({name, $sformatf(": schedule, %0d cycles off", schedule_errors)}, schedule_errors == 0);
   endtask
 
-  // calibrate once from EN low
-  task automatic calibrate(input string name, input real target, input comparator_t mode);
+  // start a search from EN low
+  task automatic start(input real target, input comparator_t mode);
     en = 1'b0;
     ready = 1'b1;
     cycles(4);
     aim(target, mode);
     schedule_errors = 0;
     en = 1'b1;
+  endtask
+
+  // calibrate once from EN low
+  task automatic calibrate(input string name, input real target, input comparator_t mode);
+    start(target, mode);
     finish(name);
   endtask
 
@@ -173,12 +178,7 @@ module gc_cal_bench;
   // A zero low time drops the input for 10 ns between two clock edges.
   task automatic interrupt(input string name, input bit by_ready, input int drop_edge,
                            input int low_cycles, input real first, input real second);
-    en = 1'b0;
-    ready = 1'b1;
-    cycles(4);
-    aim(first, Model);
-    schedule_errors = 0;
-    en = 1'b1;
+    start(first, Model);
     cycles(drop_edge);
 
     if (by_ready) ready = 1'b0;

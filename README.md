@@ -46,6 +46,7 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 | Divider ratio, target against step | 8.000 | 8.000 | 8.000 | 8.000 | 7.99 to 8.01 | divider, schematic |
 | Model f3dB against the transistors at code 32 (%) | 0.16 | 0.31 | 0.02 | 0.05 | 3 | model, Verilog-A against extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
+| Logic flow: worst slack at the slow and fast corners (ns), routing violations | 0.329, 0.108, 0 | | | | at least 0, at least 0, 0 | flow, gc_cal through the kit's OpenROAD flow |
 
 With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch, eight of the ten typical samples spread 1.77% sigma/mean (1.909 to 2.014 MHz) against 1.2%, and read -31.2 to -46.6 dB of THD, six above -40 dB; typical samples 2 and 6 and ss_hot sample 1 gave no value, because the transient operating point of a frozen-code run at -40 C failed. The other corners' samples read 1.937 to 2.042 MHz. These rows, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
