@@ -78,23 +78,23 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - Bench, view
    * - Code found
      - 24
-     - 43
      - 42
-     - 11
+     - 42
+     - 10
      - 0 to 63
      - lpf, extracted core
    * - -3 dB frequency after calibration (MHz)
      - 1.996
-     - 2.016
+     - 1.996
      - 2.019
-     - 1.995
+     - 1.959
      - 1.9 to 2.1
      - lpf, extracted core
    * - f3dB with the code frozen over -40 to 125 C and 3.0 to 3.6 V (MHz)
      - 1.950 to 1.959
-     - 2.012 to 2.044
      - 1.991 to 2.019
-     - 1.990 to 2.006
+     - 1.991 to 2.019
+     - 1.953 to 1.973
      - 1.9 to 2.1
      - lpf, extracted core
    * - Enable to calibrated and settled (us)
@@ -106,27 +106,27 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - lpf, extracted core
    * - THD, 150 mV peak differential at 100 kHz (dB)
      - -49.4
-     - -55.6
+     - -55.5
      - -44.2
-     - -44.9
+     - -44.7
      - -40
      - lpf, extracted core
    * - Output noise, 1 kHz to 10 MHz, from .noise (uVrms)
      - 285.0
-     - 297.2
+     - 298.6
      - 218.1
-     - 281.7
+     - 284.5
      - 300 at tt
      - lpf, extracted core
    * - VDDA current after calibration (mA)
      - 0.825
-     - 0.988
+     - 0.986
      - 0.598
-     - 0.764
+     - 0.763
      - 1.2 at tt
      - lpf, extracted core
    * - f3dB against code, worst deviation from a line (%)
-     - 0.56
+     - 0.54
      -
      -
      -
@@ -147,10 +147,10 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 2.5
      - ota, extracted core
    * - Comparator decision at 1 mV (ns)
-     - 5.14
-     - 7.70
-     - 5.07
-     - 3.75
+     - 4.21
+     - 6.28
+     - 4.43
+     - 3.04
      - 20
      - comp, schematic
    * - DAC settling to half an LSB after a code step (ns)
@@ -268,7 +268,7 @@ Curves
 Over mismatch
 -------------
 
-Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version, extracted core, every block with the kit's mismatch models) gave these figures; samples 2 and 6 gave no value, because the transient operating point of a frozen-code run at -40 C failed, so the figures are over the other eight. Ten samples fix sigma only to about 25%, and the same seeds on earlier netlists read 0.96% and 1.55%. A DC-coupled sensor path must allow for the output offset.
+Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version, extracted core in every gm place, every block with the kit's mismatch models) gave these figures. Ten samples fix sigma only to about 25%, and the same seeds on earlier netlists read 0.96% to 1.77%, so the spread is met over these seeds with little margin. A DC-coupled sensor path must allow for the output offset.
 
 .. list-table::
    :header-rows: 1
@@ -279,29 +279,34 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf
      - Worst
      - Limit
    * - -3 dB frequency after calibration
-     - 1.974 MHz
-     - 1.77%
-     - 1.909 MHz
+     - 1.979 MHz
+     - 1.18%
+     - 1.935 MHz
      - 1.2% sigma/mean
    * - THD, 150 mV peak differential at 100 kHz
      -
      -
-     - -31.2 dB (six of eight above -40 dB)
+     - -31.1 dB (seven of ten above -40 dB)
      - -40 dB (project row)
    * - Output DC offset, differential
-     - +14.5 mV
-     - 15.0 mV
-     - +31.4 mV
+     - +8.7 mV
+     - 21.3 mV
+     - -38.4 mV
      -
+   * - f3dB with the code frozen, -40 to 125 C, 3.0 to 3.6 V
+     -
+     -
+     - 1.818 MHz at -40 C (four of ten below 1.9 MHz)
+     - 1.9 to 2.1 MHz (project rows)
 
-The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch.
+The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch. The frozen-code cutoff moves more over temperature in a mismatched part than at the corners, because the squarer's temperature compensation rests on the width of one device against the others: calibrate again (take EN low, then high; the filter is off while EN is low and its cutoff follows the search until DONE, about 16 us later) after the die temperature has moved by tens of kelvin since the last calibration. The figures above come from a calibration at 27 C and runs at -40 and 125 C; a finer bound on the temperature step was not simulated.
 
 Limitations
 -----------
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-- The cutoff spreads 1.77% sigma/mean over the typical mismatch samples against 1.2%, and THD over mismatch misses -40 dB in six of eight (above).
-- In three mismatch samples the operating point of a frozen-code run at -40 C and 3.6 V failed in simulation, so those samples give no figure. The same operating points fail when run on their own, and no single block was found to hold the failure.
-- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives, and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
+- THD over mismatch misses -40 dB in seven of the ten typical samples (above).
+- With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.818 MHz at -40 C in one typical sample); calibrate again after such a change.
+- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives (125 C, 3.0 V) and 2.116 MHz after a calibration at 125 C with those passives and 3.0 V (-40 C), and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
 - The second, programmable cutoff range is not defined yet.

@@ -215,6 +215,8 @@ THD over mismatch
 
 The ten typical samples read -27.6 to -47.8 dB of THD, six of them above -40 dB, against -49.4 dB without mismatch (``signoff sim`` of lpf with ten samples at tt, schematic). It is mostly second harmonic. The specification's THD row holds the corners without mismatch, so the configuration has its own row, thd_mismatch, over the ten typical samples. The mechanism was measured on one core without mismatch (ota bench, tt, schematic): a DC input offset of 10, 20 and 40 mV under the 150 mV tone gives 0.52, 1.05 and 2.10% HD2, the core's third-order term (1.3% HD3) acting on the offset. The output offset of the ten samples is 26 mV sigma with a mean of -15 mV, and the worst sample (-27.6 dB) carries -68 mV. The attribution above puts most of it on cores A and C, and the attempts above are the ones made on it.
 
+With every sample running (next notes, after the comparator's wells were moved), the ten typical samples read -31.1 to -46.6 dB, seven above -40 dB, with output offsets of -38.4 to +31.4 mV (``signoff sim signoff/lpf.toml lpf``, extracted core). The four worst, -31.1 to -34.9 dB, carry 27 to 38 mV of offset; samples 3, 4 and 8 miss by 0.2 to 3.3 dB with 8 to 16 mV, so part of the second harmonic is each core's own imbalance, as the offset sweep alone would not predict. At 0.52% HD2 for each 10 mV, -40 dB needs every offset below about 19 mV, a sigma near 7 mV against the 21 mV of these ten samples (mean +8.7 mV). The core's offset is spread over its squarers (7.9 mV), its PMOS and NMOS legs (4.45 and 4.42 mV) and its pair (2.5 mV), so halving it needs four times the area in every group; widening the squarers alone moved nothing (attempt 1), and the drawn core's excess phase, 2.34 degrees at ss_hot against 2.5 at 0.008 to 0.013 degrees a femtofarad on its inner nodes, leaves no room for four times the gate area on the cell and GP nodes. The other lever is to trim or cancel the offsets of cores A and C, which needs a second calibration loop with its own DACs and sequence; the plan has none, and the continuous-time path cannot be chopped at its own cutoff. After the three attempts recorded above, thd_mismatch stays pending with its best figure.
+
 Excess phase of the drawn core
 ------------------------------
 
@@ -229,7 +231,7 @@ The time went into the frozen-code operating points, not the transient. At tt (o
 
 The first whole run with it (``signoff run signoff/lpf.toml``, 21.6 minutes) left three runs without a value. The tuning bench at code 9 at tt stopped in ngspice's default transient operating point (100 ns steps); it now takes the lpf bench's 10 ns one. Typical sample 3 stopped in the transient operating point of its frozen-code run at -40 C and 3.6 V. ff_cold sample 1 stopped in its calibration transient at 1.27 us, on a step of 1e-20 s, as gc_ready's ``unsettled`` node tripped: the fastest nodes were that node and the gates it drives, and the node had no capacitance but its gates'. Gear integration ran both, but took 8 to 14% more time, and with it ff_cold sample 2 stopped at the same place, 1.267 us. A 10 fF cap_cmim on ``unsettled``, the load that its wiring will add, ran both ff_cold samples through 1.27 us with the trapezoidal rule, and gear was dropped.
 
-The frozen-code operating points remain the bench's weak part. A 1 GOhm shunt on the internal nodes of any one of gc_bias, gc_cmfb, gc_comp, gc_idac or gc_lsup let gmin stepping converge at the tuning bench's code 9, so the failures sit at the edge of what Newton's stepping reaches, not in one block. The frozen state holds nodes that only leakage defines: core B0 while it is off, the master's open switches, its CMFB and comparator while disabled, and the level shifters' hold paths at nanoamperes. Where the transient operating point takes over, it leaves those nodes with the charge of its own power-up. For typical sample 3 at -40 C and 3.6 V it read a DC gain of 0.851 and 2.249 MHz with the capacitor on ``unsettled`` in place, against 1.958 MHz in 5 ns steps without it, in a state where the outputs differ by 19.5 mV. The rows that the drift runs feed are judged at the four corners without mismatch. Clamping the off core's and the switches' floating nodes is the fix at the cause; it changes gc_ota, which is drawn, and is not done yet (pending, frozen_state).
+The frozen-code operating points remain the bench's weak part. A 1 GOhm shunt on the internal nodes of any one of gc_bias, gc_cmfb, gc_comp, gc_idac or gc_lsup let gmin stepping converge at the tuning bench's code 9, so the failures sit at the edge of what Newton's stepping reaches, not in one block. The frozen state holds nodes that only leakage defines: core B0 while it is off, the master's open switches, its CMFB and comparator while disabled, and the level shifters' hold paths at nanoamperes. Where the transient operating point takes over, it leaves those nodes with the charge of its own power-up. For typical sample 3 at -40 C and 3.6 V it read a DC gain of 0.851 and 2.249 MHz with the capacitor on ``unsettled`` in place, against 1.958 MHz in 5 ns steps without it, in a state where the outputs differ by 19.5 mV. The rows that the drift runs feed are judged at the four corners without mismatch. Clamping the off core's and the switches' floating nodes looked like the fix at the cause; the runs below showed otherwise, and the cause was found in gc_comp (Frozen-code operating points, found at the comparator's tail).
 
 The failing operating points were then taken out of the bench and run on their own: the lpf deck's netlist with the found state forced as in its frozen-code runs, one fresh ngspice session for each operating point, with Newton, gmin and source stepping and the 10 ns transient operating point as in the deck (extracted core, tt, the typical seeds). At -40 C and 3.0 V every one of ten seeds converged by dynamic gmin stepping in about 10 s. At -40 C and 3.6 V seeds 2, 6 and 9 failed after about 170 s, and seeds 3, 8 and 10 needed the transient operating point, so the failures are not a matter of the session's history. In the failing runs the kit's rppd units of gc_divider report voltages beyond their vmax during source stepping, and every node then reads NaN. Each change below was run on the six hard seeds (2, 3, 6, 8, 9 and 10), the last but one on all ten.
 
@@ -261,13 +263,38 @@ The failing operating points were then taken out of the bench and run on their o
    * - only the logic's input bridge disconnected
      - 2, 6
 
-No block and no element of the netlist holds the failures: each change moves which seeds fail, and a change that removes drawn mismatch (the ideal divider) gives other draws to every device after it. Defining every leakage-defined node with a shunt, the fix that the frozen state seemed to call for, still left two of ten seeds failing, so clamping them in the drawn core was not done. The operating point at -40 C and 3.6 V stays at the edge of what Newton's stepping reaches with the kit's compiled MOS model, and the rows that need it over mismatch stay pending (frozen_state).
+Each change moved which seeds failed, and a change that removes drawn mismatch (the ideal divider) gives other draws to every device after it. Defining every leakage-defined node with a shunt still left two of ten seeds failing, so no clamp was drawn into the core. The next note gives the cause, which these runs did not find.
 
 The second whole run (``signoff run signoff/lpf.toml``, 17.3 minutes) ran every lpf run, and two other benches failed at the place where the first had: the ready bench at ff_cold stopped on too small a step at 33.4 us ("trouble with node vref"), as VCM came back down through the ready window's upper edge, and the adcload bench's default transient operating point stopped at tt. gc_ready's two window nodes, ``below`` and ``under``, are as bare as ``unsettled`` was and now carry 10 fF each too; the adcload bench takes the lpf bench's 10 ns transient operating point. Both then ran (``signoff sim`` at ff_cold and tt).
 
-The third whole run, of this version (``signoff run signoff/lpf.toml``, 19.8 minutes, nothing else running), left typical samples 2 and 6 and ss_hot sample 1 without a value: the transient operating point of a frozen-code run at -40 C stopped on too small a step, with gear as well (each run by hand). Those rows stand pending (frozen_state). With the two capacitors added to gc_ready the same seeds gave other mismatch draws (nothing else changed between the two runs), and the ten typical samples moved from 0.96% sigma/mean and 9 mV of output offset sigma in the second run to 1.77% (eight samples) and 15 mV in the third; with the schematic core the same seeds had given 1.55% and 26 mV. Ten samples fix sigma only to about 25%, and these three sets of draws spread further than that, so the spread and THD rows are judged on whichever draws the netlist gives and neither is met with margin.
+The third whole run, of the version before the comparator's fix (``signoff run signoff/lpf.toml``, 19.8 minutes, nothing else running), left typical samples 2 and 6 and ss_hot sample 1 without a value: the transient operating point of a frozen-code run at -40 C stopped on too small a step, with gear as well (each run by hand). Those rows then stood pending. With the two capacitors added to gc_ready the same seeds gave other mismatch draws (nothing else changed between the two runs), and the ten typical samples moved from 0.96% sigma/mean and 9 mV of output offset sigma in the second run to 1.77% (eight samples) and 15 mV in the third; with the schematic core the same seeds had given 1.55% and 26 mV. Ten samples fix sigma only to about 25%, and these three sets of draws spread further than that, so the spread and THD rows are judged on whichever draws the netlist gives and neither is met with margin.
 
 One extracted lpf run took 291 s at tt and 288 to 595 s over the 22 runs (ss_hot the longest), each on its own core with all eight busy, against about 4.8 minutes at tt with the schematic, so it runs past the plan's 5 minutes of CPU at ss_hot. The whole configuration took 19.8 minutes, within CI's 30 with the rest of ``make test``, so the benches were not shortened.
+
+Frozen-code operating points, found at the comparator's tail
+------------------------------------------------------------
+
+The failing operating points were then reached another way. The standalone deck of typical seeds 9 and 2 at -40 C and 3.6 V, with the found state forced and VDDA and VREF rising over 2 us from rest (``tran`` with ``uic`` to 20 us, extracted core), powered up and settled with no trouble, to output offsets of 28.44 and 7.95 mV. With the settled node voltages given as ``.nodeset``, Newton alone converged at once, to the same offsets within 0.01 mV. So the operating point exists and is a regular solution; what failed was every path to it from zero. In each of the eight logs of failed runs that were kept, ngspice's transient operating point had stopped on too small a step with "trouble with node xdut.xms.xcp.tail", the tail of gc_comp, which is disabled in the frozen state. A transient operating point with its supplies ramped over 2 us (``optran 0 0 0 10n 20u 2u``) stopped at the same node for seeds 2, 6 and 9.
+
+The comparator's input pair had its wells on the tail. While the comparator is disabled, that node is held at VSS by the 1 um clamp alone, and it carries the well junctions of two 96 um wide devices. Run as before on all ten seeds at -40 C and 3.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to gc_comp
+     - Seeds that failed
+   * - none
+     - 2, 6, 9
+   * - tail clamp 4 um wide instead of 1 um
+     - 6 (2 and 9 converged by gmin stepping)
+   * - input pair's wells on VDDA instead of the tail
+     - none (1, 3 and 9 by the transient operating point)
+
+Every seed that converged gave the output offset that the power-up had settled to. The pair's wells now sit on VDDA, and the clamp is 1 um as before. The body effect raises the pair's threshold while it compares, and the comparator still resolved -1, +1 and -1 mV and decided in 3.04 to 6.28 ns at the four corners (``signoff sim`` of comp, schematic), against 3.75 to 7.70 ns before. The device count is unchanged, so every other device keeps its mismatch draw. Without mismatch, tt and ss_cold found the same codes as before, and ss_hot and ff_cold one code lower (42 and 10 instead of 43 and 11), 1.996 and 1.959 MHz instead of 2.016 and 1.995 MHz, within the limits (``signoff run signoff/lpf.toml`` of this version, 23.5 minutes). The comparator's inputs load the C_M plates, and the last decision of a search that ends near a code boundary can follow small changes there; this was not traced further.
+
+The lpf bench then ran every one of its 22 runs (``signoff sim signoff/lpf.toml lpf``, four corners, ten typical samples and two at each other corner, extracted core in every gm place). Every corner's samples read 1.937 to 2.042 MHz, the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, and seven of them read above -40 dB of THD (worst -31.1 dB). With the comparator's body effect its offset changed: of the eight typical samples that had given a value in the last whole run, samples 3, 4 and 8 now found a code one step away (31, 27 and 27 instead of 30, 28 and 26), and the other five found the same code. The spread is met over these fixed seeds with little margin, and ten samples fix sigma only to about 25%.
+
+The same run showed what the frozen-code figures, which the drift rows judge at the corners without mismatch, do over mismatch. Held at its code, typical sample 3 (code 31, 1.935 MHz) read 1.818 MHz at -40 C (1.795 MHz at code 30 in the last whole run, where the figure was printed but judged by no row), and the ten typical samples read 1.818 to 2.009 MHz at -40 and 125 C, 3.0 and 3.6 V, four of them (3, 5, 8 and 9) below 1.9 MHz at -40 C. The squarer's temperature compensation rests on the width of one device against the others (Squarer body effect; Cutoff drift with the code frozen), so it moves with their mismatch. A part that changes temperature by much after its calibration needs to calibrate again, and the datasheet says so. Two rows now judge these figures over the ten typical samples: drift_mismatch_high is met (2.009 MHz against 2.1), and drift_mismatch_low stands in the pending list.
 
 Supply step at the start of the calibration transient
 ------------------------------------------------------
@@ -300,13 +327,13 @@ Each block's shortest bench was run once at the crossings that the specification
      - 40, 2.015, -47.5, 1.976 to 2.010; VDDA late 2.015
      - the ready bench stopped at 27.9 us on too small a step
    * - ss_bcs_hot: ss, 3.0 V, 125 C, bcs passives
-     - stopped at an operating point of a forced-code run
+     - stopped at an operating point of a forced-code run; after the comparator's wells were moved to VDDA: 15, 1.963, -48.8, 1.963 to 2.116; VDDA or VREF late 1.963
      - gm r_out 324 against 1000 (ota); tuning line 4.2% from straight (3% at tt); VCM's upper ready edge 1.464 V against 1.45
    * - ff_wcs_cold: ff, 3.6 V, -40 C, wcs passives
      - 40, 2.010, -42.9, 1.976 to 2.010; VREF late 2.010
      - with VDDA 3 us late, DONE rose at 15.5 us, earlier than with VDDA on time, and the search found code 31 and 1.800 MHz
 
-The bias start-up (at most 1.18 us), the core's excess phase (at most 2.31 degrees), the level shifters with VDDD off or gated (at most 86 mV, 9.1 nA), their delay (at most 3.4 ns) and the preset against core M's offset current (at most 0.051 mV) met their rows at every crossing. The cmfb bench did not run there in this pass, because its switch block lacked the enable ports added with the ready flag. The runs with VREF late at ss_bcs, ff_wcs and ss_bcs_hot used the 0.2 us VREF ramp and stopped or timed out. The misses were not mended and stand in the pending list: the NMOS legs leave saturation at the low end of the output range when both the constant-gm bias current is high (bcs resistors) and the transistors are slow or hot, the frozen-code drift is not compensated when the resistors and the transistors sit at opposite corners. The early search with VDDA late at ff_wcs_cold was not traced to its cause in this pass; the ready bench met its rows at that crossing.
+The bias start-up (at most 1.18 us), the core's excess phase (at most 2.31 degrees), the level shifters with VDDD off or gated (at most 86 mV, 9.1 nA), their delay (at most 3.4 ns) and the preset against core M's offset current (at most 0.051 mV) met their rows at every crossing. The cmfb bench did not run there in this pass, because its switch block lacked the enable ports added with the ready flag. The runs with VREF late at ss_bcs, ff_wcs and ss_bcs_hot used the 0.2 us VREF ramp and stopped or timed out. After the comparator's wells were moved to VDDA (Frozen-code operating points, found at the comparator's tail), the lpf bench alone was run again at ss_bcs_hot (``signoff sim benches/crossings.toml lpf --corner ss_bcs_hot --samples 0``, extracted core): every analysis ran, with the 1 us VREF ramp of the present bench, and the found code held at -40 C read 2.116 MHz against the drift rows' 2.1. Noise (362.9 uVrms) and VDDA current (1.288 mA) there are above the limits that the specification sets at tt only. The misses were not mended and stand in the pending list: the NMOS legs leave saturation at the low end of the output range when both the constant-gm bias current is high (bcs resistors) and the transistors are slow or hot, the frozen-code drift is not compensated when the resistors and the transistors sit at opposite corners. The early search with VDDA late at ff_wcs_cold was not traced to its cause in this pass; the ready bench met its rows at that crossing.
 
 vlnggen output name
 -------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, and rows 15 to 20 from a reading of the landed netlists with short single-block runs. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, and rows 21 to 23 from the measurements of that reading. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - Master-to-slave gm matching gave about 1.7% sigma of cutoff spread against 1.2%.
      - critical
      - The calibrated core M takes the gm_B place after the search, and core B0 is powered down.
-     - cutoff_spread; lpf bench prints code and swap_state. At Q = 0.707 f3dB follows gm_B (gm_Cfb / gm_Cd) / C2, so gm_A and gm_C's core drop out. What still spreads the calibrated cutoff is core M's gm in the filter against its gm in the search, moved by the offsets of cores A and C through the core's third-order term, and the comparator's offset. Ten typical samples gave 1.55% with the schematic core, and eight of them 1.77% with the extracted core (lpf), and the row stays pending (design notes, Cutoff spread over mismatch; Filter runs with the extracted core).
+     - cutoff_spread; lpf bench prints code and swap_state. At Q = 0.707 f3dB follows gm_B (gm_Cfb / gm_Cd) / C2, so gm_A and gm_C's core drop out. What still spreads the calibrated cutoff is core M's gm in the filter against its gm in the search, moved by the offsets of cores A and C through the core's third-order term, and the comparator's offset. Ten typical samples gave 1.55% with the schematic core and 1.18% with the extracted core once every sample ran (lpf bench, ``signoff sim``), so the row is met over the fixed seeds, with little margin (design notes, Cutoff spread over mismatch; Frozen-code operating points, found at the comparator's tail).
    * - 5
      - About 3.5 series nodes at 80 MHz each raised f3dB by 8 to 14% over corners.
      - critical
@@ -112,3 +112,18 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - minor
      - gc_cal holds SWAP for 24 cycles before DONE, and the time to ready is taken from the envelope of a 2 MHz test tone, whose size the cutoff sets.
      - calibration_time (lpf bench prints t_done_us and t_ready_us).
+   * - 21
+     - Two typical mismatch samples stopped at an operating point, with the divider's rppd units reporting voltages beyond their vmax, so the mismatch rows had no value there.
+     - major
+     - Fixed at its cause. The divider was not it (18 units instead of 96 made every sample stop). The failing operating points exist and Newton converges from a powered-up state; ngspice's transient operating point named the disabled comparator's tail, which carried the input pair's wells. The wells are now on VDDA, and every seed converges.
+     - f3db_mismatch, cutoff_spread and thd_mismatch, every sample of every corner (lpf bench); the comparator rows (comp bench).
+   * - 22
+     - Five of eight typical samples missed -40 dB of THD; the second harmonic grows with the output offset through the core's third-order term, and partly with each core's own imbalance.
+     - major
+     - Not met. Three attempts on the core are recorded; the offset is spread over every device group of the core, and a trim of the cores' offsets needs a second calibration loop that the plan has none of. Seven of ten samples read above -40 dB (worst -31.1 dB).
+     - thd_mismatch (pending); the datasheet gives the output offset over the samples.
+   * - 23
+     - The 6-bit search quantizes gm in steps of 1.26% at tt, about 0.36% sigma of the spread.
+     - minor
+     - Kept at six bits: the spread is met over the fixed seeds with the quantization in it, and a seventh bit would add 30 cycles (1.9 us) to the 239 of the sequence and take the quantization's 0.36% to 0.18%, which moves the total sigma by about 0.04%.
+     - cutoff_spread; calibration_time.

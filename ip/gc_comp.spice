@@ -9,8 +9,11 @@ xmng2 gate_mid EN VSS VSS sg13_hv_nmos w=2u l=0.45u ; drives the tail and reset 
 
 * tail and input pair
 xmp0 tail go_n VDDA VDDA sg13_hv_pmos w=3u l=1u ; modest current keeps the pair near weak inversion, 5 ns at ss -40 C
-xmp1 xp INP tail tail sg13_hv_pmos w=96u l=0.75u ng=16 ; 72 um2 each, near weak inversion for gain before the latch
-xmp2 xn INN tail tail sg13_hv_pmos w=96u l=0.75u ng=16 ; same as xmp1
+* The pair's wells sit on VDDA, not on the tail: a well on the tail is a large junction on a
+* node that only the clamp below defines while disabled, and with it the filter's frozen-code
+* operating point at -40 C and 3.6 V failed in some mismatch samples.
+xmp1 xp INP tail VDDA sg13_hv_pmos w=96u l=0.75u ng=16 ; 72 um2 each, near weak inversion for gain before the latch
+xmp2 xn INN tail VDDA sg13_hv_pmos w=96u l=0.75u ng=16 ; same as xmp1
 
 * hold the tail at VSS while disabled
 * A floating tail left the whole circuit's operating point without a solution at ss, -40 C.

@@ -27,20 +27,20 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Code found | 24 | 43 | 42 | 11 | 0 to 63 | lpf, extracted core |
-| -3 dB frequency after calibration (MHz) | 1.996 | 2.016 | 2.019 | 1.995 | 1.9 to 2.1 | lpf, extracted core |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.959 | 2.012 to 2.044 | 1.991 to 2.019 | 1.990 to 2.006 | 1.9 to 2.1 | lpf, extracted core |
+| Code found | 24 | 42 | 42 | 10 | 0 to 63 | lpf, extracted core |
+| -3 dB frequency after calibration (MHz) | 1.996 | 1.996 | 2.019 | 1.959 | 1.9 to 2.1 | lpf, extracted core |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.959 | 1.991 to 2.019 | 1.991 to 2.019 | 1.953 to 1.973 | 1.9 to 2.1 | lpf, extracted core |
 | Enable to calibrated and settled (us) | 16.50 | 16.70 | 17.18 | 16.28 | 20 | lpf, extracted core |
-| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.6 | -44.2 | -44.9 | -40 | lpf, extracted core |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 297.2 | 218.1 | 281.7 | 300 at tt | lpf (.noise), extracted core |
-| VDDA current after calibration (mA) | 0.825 | 0.988 | 0.598 | 0.764 | 1.2 at tt | lpf, extracted core |
-| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning, extracted core |
+| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.5 | -44.2 | -44.7 | -40 | lpf, extracted core |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 298.6 | 218.1 | 284.5 | 300 at tt | lpf (.noise), extracted core |
+| VDDA current after calibration (mA) | 0.825 | 0.986 | 0.598 | 0.763 | 1.2 at tt | lpf, extracted core |
+| f3dB against code, worst deviation from a line (%) | 0.54 | | | | 3 at tt | tuning, extracted core |
 | Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.7 | 45 | cmfb, extracted core |
 | Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias, schematic |
 | Excess phase of gm at 2 MHz (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota, extracted core (both configurations) |
 | gm r_out at 0.70 to 1.10 V | 2089 | 1220 | 2228 | 1975 | 1000 | ota, extracted core (lpf.toml) |
 | f3dB with the sampler against its equivalent load (%) | -0.09 | | | | 0.5 | adcload, extracted core |
-| Comparator decision at 1 mV (ns) | 5.14 | 7.70 | 5.07 | 3.75 | 20 | comp, schematic |
+| Comparator decision at 1 mV (ns) | 4.21 | 6.28 | 4.43 | 3.04 | 20 | comp, schematic |
 | DAC range, I_X at code 63 against code 0 | 2.498 | 2.498 | 2.498 | 2.498 | 2.45 to 2.55 | idac, schematic |
 | DAC settling to half an LSB (ns) | 21 | 41 | 15 | 141 | 375 | idac_settle, schematic |
 | Divider ratio, target against step | 8.000 | 8.000 | 8.000 | 8.000 | 7.99 to 8.01 | divider, schematic |
@@ -48,9 +48,9 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
 | Logic flow: worst slack at the slow and fast corners (ns), routing violations | 0.329, 0.108, 0 | | | | at least 0, at least 0, 0 | flow, gc_cal through the kit's OpenROAD flow |
 
-With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch, eight of the ten typical samples spread 1.77% sigma/mean (1.909 to 2.014 MHz) against 1.2%, and read -31.2 to -46.6 dB of THD, six above -40 dB; typical samples 2 and 6 and ss_hot sample 1 gave no value, because the transient operating point of a frozen-code run at -40 C failed. The other corners' samples read 1.937 to 2.042 MHz. These rows, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
+With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt. Over mismatch every sample ran: the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, met over these fixed seeds with little margin, and read -31.1 to -46.6 dB of THD, seven above -40 dB; the other corners' samples read 1.937 to 2.042 MHz. With the found code frozen at -40 and 125 C, 3.0 and 3.6 V, the typical samples read 1.818 to 2.009 MHz, four of them below 1.9 MHz at -40 C. The THD and the low frozen-code side over mismatch, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
-One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 382 s of wall time at tt and 297 to 699 s over the 24 lpf runs, one ngspice thread each, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` took 24.0 minutes, while a model tuning sweep ran on one core for its first few minutes. The four planted faults (a CMFB sense pair of the wrong polarity, a DAC leg of the wrong width, an input-pair finger on the wrong gate net and an inverted bit decision in gc_cal) were caught in that run and in `signoff run signoff/ota.toml`. The DAC leg was then judged on the model's agreement; it is now judged on the tuning line, which is one run at tt and read 9.75% against 3% on a patched copy.
+One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 380 s of wall time at tt and 323 to 522 s over the 22 lpf runs of this version's whole run (from the times of its run folders' files), one ngspice thread each, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` of this version took 23.5 minutes, while one more lpf run of a crossing shared the machine for its first minutes. The four planted faults (a CMFB sense pair of the wrong polarity, a DAC leg of the wrong width, an input-pair finger on the wrong gate net and an inverted bit decision in gc_cal) were caught: the polarity, the DAC leg and the bit decision in that run, the finger in the last `signoff run signoff/ota.toml`, which this version did not change. The DAC leg was then judged on the model's agreement; it is now judged on the tuning line, which is one run at tt and read 9.75% against 3% on a patched copy.
 
 ## Set-up
 
