@@ -14,13 +14,15 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 * transient operating point, which takes the waveforms at t = 0) see the steady
 * supplies that alter sets. A late VREF rises over 1 us, as behind its decoupling;
 * over 0.2 us the run stopped on too small a step as RDY began to rise.
+* The late cases are gated by multiplying with (late > 0): ngspice reads
+* {c ? -x : 0} as +x, which held the late supply at twice its value instead of 0 V.
 VVDDA vdda_dc 0 dc {vdd}
-VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)} 20n {vdda_late > 0 ? -vdd*(1 - force) : 0}
-+ {0.5u + vdda_late} {vdda_late > 0 ? -vdd*(1 - force) : 0} {0.7u + vdda_late} 0)
+VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)} 20n {-vdd*(1 - force)*(vdda_late > 0)}
++ {0.5u + vdda_late} {-vdd*(1 - force)*(vdda_late > 0)} {0.7u + vdda_late} 0)
 VVDDD vddd 0 {vddd}
 VVREF vref_dc 0 dc 1.2
-VRAMPR vref_s vref_dc dc 0 pwl(0 {vref_late > 0 ? -1.2*(1 - force) : 0} {0.5u + vref_late}
-+ {vref_late > 0 ? -1.2*(1 - force) : 0} {1.5u + vref_late} 0)
+VRAMPR vref_s vref_dc dc 0 pwl(0 {-1.2*(1 - force)*(vref_late > 0)} {0.5u + vref_late}
++ {-1.2*(1 - force)*(vref_late > 0)} {1.5u + vref_late} 0)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -102,7 +104,7 @@ RFC 0 calon {rforce}
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(preset) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(swap)
-+ i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n)
++ i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n) v(vdda) v(vref)
 * start from rest with uic: the operating point with every block disabled has no reliable
 * solution at ss, -40 C, and the circuit powers up from zero anyway
 tran 5n 34u 0 10n uic
@@ -112,6 +114,11 @@ let code = code + 4*(v(code2)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + (v(cod
 let swapped = v(swap)[last] gt 0.5
 echo "code = $&code"
 echo "swap_state = $&swapped"
+* supplies 1.5 us after EN: near 0 V in the runs with VDDA or VREF late
+meas tran vdda_at_2us find v(vdda) at=2u
+meas tran vref_at_2us find v(vref) at=2u
+echo "vdda_2us_v = $&vdda_at_2us"
+echo "vref_2us_v = $&vref_at_2us"
 let vout = v(outp) - v(outn)
 let ivdda = -i(vvdda)
 let residual = v(xdut.xms.cmp) - v(xdut.xms.cmn) + v(xdut.t2p) - v(xdut.t2n)

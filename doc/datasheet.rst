@@ -161,7 +161,7 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 375
      - idac_settle, schematic
 
-With VDDA or VREF rising 3 us after EN, f3dB read 1.996 MHz at tt and the output settled by 19.5 us. The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
+With VDDA or VREF held at 0 V until 3 us after EN, f3dB read 1.996 MHz at tt, the code of the run on time, and the output settled by 19.7 us (VDDA late) and 19.4 us (VREF late) (``signoff sim signoff/lpf.toml lpf --corner tt``, extracted core). The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
 
 Timing
 ------
@@ -308,5 +308,5 @@ The items below are not met or not built yet, and stand in ``signoff/pending``.
 
 - THD over mismatch misses -40 dB in seven of the ten typical samples (above).
 - With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.818 MHz at -40 C in one typical sample); calibrate again after such a change.
-- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, the frozen-code cutoff reads 1.830 MHz at slow transistors with low-resistance passives (125 C, 3.0 V) and 2.116 MHz after a calibration at 125 C with those passives and 3.0 V (-40 C), and with VDDA late at fast transistors, high-resistance passives and -40 C the calibration ended at 1.800 MHz (design notes, Crossings).
+- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (design notes, Crossings).
 - The second, programmable cutoff range is not defined yet.

@@ -127,6 +127,11 @@ Late reference stopped on too small a step
 
 With VREF rising from 3.5 to 3.7 us after EN, the f3db_vref_late run stopped at 3.742 us on too small a step (1e-20 s), just as gc_ready's output began to rise while VCM crossed the lower edge of its window. It stopped at the same time in every variant of the deck tried (``signoff sim`` of lpf at tt, schematic). Gear integration or a 5 ns largest step also got past that point in a short run, but would slow every run. A reference rises more slowly behind its decoupling anyway, so the late VREF now rises over 1 us, and the run completes. The cause inside ngspice was not found.
 
+Late supplies held at twice their value
+---------------------------------------
+
+At the crossing ff_wcs_cold the run with VDDA 3 us late found code 31 and 1.804 MHz, and DONE rose earlier than with VDDA on time. A run of that deck with VDDA, VREF, RDY and gc_ready's nodes saved showed VDDA at 7.2 V from 20 ns to 3.5 us, where it should have been 0 V: RDY rose at 1.2 us, and the search ran on through VDDA's fall to 3.6 V. The lpf deck gated the late waveforms as ``{vdda_late > 0 ? -vdd*(1 - force) : 0}``, and ngspice reads a unary minus after the ``?`` as a plus: a four-line deck gave +3.6 for ``{a > 0 ? -b : 0}`` and -3.6 with ``(-b)``, ``0 - b`` or ``-b*(a > 0)``. So every run with VDDA or VREF late, at every corner and crossing, had held that supply at twice its value until it fell to its own, and f3db_vdda_late and f3db_vref_late had not tested a late supply. At the other corners RDY had dropped as the supply fell, and the search had started again. The waveforms are now gated by multiplying with ``(late > 0)``, the deck prints VDDA and VREF 1.5 us after EN, and two rows, vdda_late_absent and vref_late_absent, hold them below 50 mV in the late runs. The note above was written from runs with that fault.
+
 Cutoff spread over mismatch
 ---------------------------
 
@@ -334,6 +339,38 @@ Each block's shortest bench was run once at the crossings that the specification
      - with VDDA 3 us late, DONE rose at 15.5 us, earlier than with VDDA on time, and the search found code 31 and 1.800 MHz
 
 The bias start-up (at most 1.18 us), the core's excess phase (at most 2.31 degrees), the level shifters with VDDD off or gated (at most 86 mV, 9.1 nA), their delay (at most 3.4 ns) and the preset against core M's offset current (at most 0.051 mV) met their rows at every crossing. The cmfb bench did not run there in this pass, because its switch block lacked the enable ports added with the ready flag. The runs with VREF late at ss_bcs, ff_wcs and ss_bcs_hot used the 0.2 us VREF ramp and stopped or timed out. After the comparator's wells were moved to VDDA (Frozen-code operating points, found at the comparator's tail), the lpf bench alone was run again at ss_bcs_hot (``signoff sim benches/crossings.toml lpf --corner ss_bcs_hot --samples 0``, extracted core): every analysis ran, with the 1 us VREF ramp of the present bench, and the found code held at -40 C read 2.116 MHz against the drift rows' 2.1. Noise (362.9 uVrms) and VDDA current (1.288 mA) there are above the limits that the specification sets at tt only. The misses were not mended and stand in the pending list: the NMOS legs leave saturation at the low end of the output range when both the constant-gm bias current is high (bcs resistors) and the transistors are slow or hot, the frozen-code drift is not compensated when the resistors and the transistors sit at opposite corners. The early search with VDDA late at ff_wcs_cold was not traced to its cause in this pass; the ready bench met its rows at that crossing.
+
+After the comparator's wells were moved to VDDA and the late-supply waveforms were mended (the notes above), the lpf and ready benches were run again at the five crossings (``signoff sim benches/crossings.toml lpf ready --samples 0`` at each crossing, and the lpf bench once more for the late runs; extracted core). Each lpf cell gives the found code, f3dB (MHz), THD (dB), the frozen-code range (MHz) and the time to calibrated and settled (us), then the late runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lpf
+     - Late VDDA, late VREF
+     - ready bench
+   * - ff_hot_low
+     - 10, 1.973, -55.8, 1.953 to 1.973, 16.03
+     - code 10, 1.973; code 10, 1.973
+     - met
+   * - ss_bcs
+     - 9, 1.957, -51.3, 1.799 to 1.916, 16.03
+     - code 9, 1.957; code 9, 1.957
+     - met
+   * - ff_wcs
+     - 40, 2.015, -47.5, 1.972 to 2.014, 16.93
+     - code 40, 2.015; code 40, 2.015
+     - met (it had stopped on too small a step before)
+   * - ss_bcs_hot
+     - 15, 1.963, -48.8, 1.963 to 2.116, 15.98
+     - code 15, 1.963; code 15, 1.963
+     - VCM's upper ready edge 1.478 V against 1.45
+   * - ff_wcs_cold
+     - 40, 2.014, -43.0, 1.972 to 2.014, 17.93
+     - code 40, no value; code 40, 2.014
+     - met
+
+Every late run now finds the code of the run on time. With VDDA late at ff_wcs_cold, DONE rose at 19.8 us, and the output, which takes 1.8 us to settle after DONE at that crossing, had not settled when the bench's 2 MHz test tone ended at 22 us, so the post gave no figure. The misses that stay listed are the frozen-code range at ss_bcs (1.799 MHz) and ss_bcs_hot (2.116 MHz), VCM's upper ready edge at ss_bcs_hot, the settling window of the late run at ff_wcs_cold, and, from the first pass, gm r_out and the tuning line at ff_hot_low and ss_bcs_hot. Noise and VDDA current read up to 380.9 uVrms and 1.288 mA at the crossings with bcs passives, against limits that the specification sets at tt only.
 
 vlnggen output name
 -------------------

@@ -96,7 +96,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - gc_cal started its search from EN alone. With VDDA or VREF late, the comparator read low, every bit was kept, and code 63 froze with f3dB near 3.2 MHz.
      - major
      - gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM is inside 0.58 to 1.32 V. RDY is shifted down and ANDed with EN ahead of gc_cal's synchroniser, so the search starts only on a ready analog part. The datasheet gives the sequencing.
-     - f3db_vdda_late and f3db_vref_late (lpf bench with VDDA or VREF 3 us after EN), and the ready rows (ready bench).
+     - f3db_vdda_late and f3db_vref_late (lpf bench with VDDA or VREF 3 us after EN), with vdda_late_absent and vref_late_absent, which hold the late supply below 50 mV 1.5 us after EN (until they were added, the late runs had held it at twice its value: design notes, Late supplies held at twice their value), and the ready rows (ready bench).
    * - 18
      - The ota bench loaded gm_C's core without its second output set, which read 1.92 degrees of excess phase at ss_hot instead of 2.33.
      - minor
