@@ -296,7 +296,7 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf
    * - f3dB with the code frozen, -40 to 125 C, 3.0 to 3.6 V
      -
      -
-     - 1.818 MHz at -40 C (four of ten below 1.9 MHz)
+     - 1.818 MHz at -40 C (five of ten below 1.9 MHz)
      - 1.9 to 2.1 MHz (project rows)
 
 The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch. The frozen-code cutoff moves more over temperature in a mismatched part than at the corners, because the squarer's temperature compensation rests on the width of one device against the others: calibrate again (take EN low, then high; the filter is off while EN is low and its cutoff follows the search until DONE, about 16 us later) after the die temperature has moved by tens of kelvin since the last calibration. The figures above come from a calibration at 27 C and runs at -40 and 125 C; a finer bound on the temperature step was not simulated.

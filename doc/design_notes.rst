@@ -299,7 +299,7 @@ Every seed that converged gave the output offset that the power-up had settled t
 
 The lpf bench then ran every one of its 22 runs (``signoff sim signoff/lpf.toml lpf``, four corners, ten typical samples and two at each other corner, extracted core in every gm place). Every corner's samples read 1.937 to 2.042 MHz, the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, and seven of them read above -40 dB of THD (worst -31.1 dB). With the comparator's body effect its offset changed: of the eight typical samples that had given a value in the last whole run, samples 3, 4 and 8 now found a code one step away (31, 27 and 27 instead of 30, 28 and 26), and the other five found the same code. The spread is met over these fixed seeds with little margin, and ten samples fix sigma only to about 25%.
 
-The same run showed what the frozen-code figures, which the drift rows judge at the corners without mismatch, do over mismatch. Held at its code, typical sample 3 (code 31, 1.935 MHz) read 1.818 MHz at -40 C (1.795 MHz at code 30 in the last whole run, where the figure was printed but judged by no row), and the ten typical samples read 1.818 to 2.009 MHz at -40 and 125 C, 3.0 and 3.6 V, four of them (3, 5, 8 and 9) below 1.9 MHz at -40 C. The squarer's temperature compensation rests on the width of one device against the others (Squarer body effect; Cutoff drift with the code frozen), so it moves with their mismatch. A part that changes temperature by much after its calibration needs to calibrate again, and the datasheet says so. Two rows now judge these figures over the ten typical samples: drift_mismatch_high is met (2.009 MHz against 2.1), and drift_mismatch_low stands in the pending list.
+The same run showed what the frozen-code figures, which the drift rows judge at the corners without mismatch, do over mismatch. Held at its code, typical sample 3 (code 31, 1.935 MHz) read 1.818 MHz at -40 C (1.795 MHz at code 30 in the last whole run, where the figure was printed but judged by no row), and the ten typical samples read 1.818 to 2.009 MHz at -40 and 125 C, 3.0 and 3.6 V, five of them below 1.9 MHz: samples 3, 5, 8 and 9 at -40 C and sample 2 (1.898 MHz) at 125 C and 3.6 V. The squarer's temperature compensation rests on the width of one device against the others (Squarer body effect; Cutoff drift with the code frozen), so it moves with their mismatch. A part that changes temperature by much after its calibration needs to calibrate again, and the datasheet says so. Two rows now judge these figures over the ten typical samples: drift_mismatch_high is met (2.009 MHz against 2.1), and drift_mismatch_low stands in the pending list.
 
 Supply step at the start of the calibration transient
 ------------------------------------------------------
