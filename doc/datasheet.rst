@@ -308,5 +308,5 @@ The items below are not met or not built yet, and stand in ``signoff/pending``.
 
 - THD over mismatch misses -40 dB in seven of the ten typical samples (above).
 - With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.818 MHz at -40 C in one typical sample); calibrate again after such a change.
-- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (design notes, Crossings).
+- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (lpf bench, ``signoff sim benches/crossings.toml``, extracted core; design notes, Crossings).
 - The second, programmable cutoff range is not defined yet.

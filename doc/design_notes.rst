@@ -130,7 +130,7 @@ With VREF rising from 3.5 to 3.7 us after EN, the f3db_vref_late run stopped at 
 Late supplies held at twice their value
 ---------------------------------------
 
-At the crossing ff_wcs_cold the run with VDDA 3 us late found code 31 and 1.804 MHz, and DONE rose earlier than with VDDA on time. A run of that deck with VDDA, VREF, RDY and gc_ready's nodes saved showed VDDA at 7.2 V from 20 ns to 3.5 us, where it should have been 0 V: RDY rose at 1.2 us, and the search ran on through VDDA's fall to 3.6 V. The lpf deck gated the late waveforms as ``{vdda_late > 0 ? -vdd*(1 - force) : 0}``, and ngspice reads a unary minus after the ``?`` as a plus: a four-line deck gave +3.6 for ``{a > 0 ? -b : 0}`` and -3.6 with ``(-b)``, ``0 - b`` or ``-b*(a > 0)``. So every run with VDDA or VREF late, at every corner and crossing, had held that supply at twice its value until it fell to its own, and f3db_vdda_late and f3db_vref_late had not tested a late supply. At the other corners RDY had dropped as the supply fell, and the search had started again. The waveforms are now gated by multiplying with ``(late > 0)``, the deck prints VDDA and VREF 1.5 us after EN, and two rows, vdda_late_absent and vref_late_absent, hold them below 50 mV in the late runs. ``tests/test_decks.py`` fails on any brace expression of the project's decks whose branch after ``?`` starts with a minus sign; on the old lpf deck it found the four. The note above was written from runs with that fault.
+At the crossing ff_wcs_cold the run with VDDA 3 us late found code 31 and 1.804 MHz, and DONE rose earlier than with VDDA on time. A run of that deck with VDDA, VREF, RDY and gc_ready's nodes saved (extracted core) showed VDDA at 7.2 V from 20 ns to 3.5 us, where it should have been 0 V: RDY rose at 1.2 us, and the search ran on through VDDA's fall to 3.6 V. The lpf deck gated the late waveforms as ``{vdda_late > 0 ? -vdd*(1 - force) : 0}``, and ngspice reads a unary minus after the ``?`` as a plus: a four-line deck gave +3.6 for ``{a > 0 ? -b : 0}`` and -3.6 with ``(-b)``, ``0 - b`` or ``-b*(a > 0)``. So every run with VDDA or VREF late, at every corner and crossing, had held that supply at twice its value until it fell to its own, and f3db_vdda_late and f3db_vref_late had not tested a late supply. At the other corners RDY had dropped as the supply fell, and the search had started again. The waveforms are now gated by multiplying with ``(late > 0)``, the deck prints VDDA and VREF 1.5 us after EN, and two rows, vdda_late_absent and vref_late_absent, hold them below 50 mV in the late runs. ``tests/test_decks.py`` fails on any brace expression of the project's decks whose branch after ``?`` starts with a minus sign; on the old lpf deck it found the four. The note above was written from runs with that fault.
 
 Cutoff spread over mismatch
 ---------------------------

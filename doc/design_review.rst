@@ -115,12 +115,12 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 21
      - Two typical mismatch samples stopped at an operating point, with the divider's rppd units reporting voltages beyond their vmax, so the mismatch rows had no value there.
      - major
-     - Fixed at its cause. The divider was not it (18 units instead of 96 made every sample stop). The failing operating points exist and Newton converges from a powered-up state; ngspice's transient operating point named the disabled comparator's tail, which carried the input pair's wells. The wells are now on VDDA, and every seed converges.
+     - Fixed at its cause. The divider was not it (18 units instead of 96 made every sample stop). The failing operating points exist and Newton converges from a powered-up state; ngspice's transient operating point named the disabled comparator's tail, which carried the input pair's wells. The wells are now on VDDA, and every one of ten typical seeds converges there (standalone runs at -40 C and 3.6 V, extracted core), and every sample of the lpf bench runs (``signoff run signoff/lpf.toml``, extracted core).
      - f3db_mismatch, cutoff_spread and thd_mismatch, every sample of every corner (lpf bench); the comparator rows (comp bench).
    * - 22
      - Five of eight typical samples missed -40 dB of THD; the second harmonic grows with the output offset through the core's third-order term, and partly with each core's own imbalance.
      - major
-     - Not met. Three attempts on the core are recorded; the offset is spread over every device group of the core, and a trim of the cores' offsets needs a second calibration loop that the plan has none of. Seven of ten samples read above -40 dB (worst -31.1 dB).
+     - Not met. Three attempts on the core are recorded; the offset is spread over every device group of the core, and a trim of the cores' offsets needs a second calibration loop that the plan has none of. Seven of ten samples read above -40 dB (worst -31.1 dB; ``signoff run signoff/lpf.toml``, extracted core).
      - thd_mismatch (pending); the datasheet gives the output offset over the samples.
    * - 23
      - The 6-bit search quantizes gm in steps of 1.26% at tt, about 0.36% sigma of the spread.

@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/lpf.toml` and `signoff run sign
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
 | Logic flow: worst slack at the slow and fast corners (ns), routing violations | 0.329, 0.108, 0 | | | | at least 0, at least 0, 0 | flow, gc_cal through the kit's OpenROAD flow |
 
-With VDDA or VREF held at 0 V until 3 us after EN (the deck prints both 1.5 us after EN, and two rows hold them below 50 mV), f3dB read 1.996 MHz at tt (`signoff sim signoff/lpf.toml lpf --corner tt`), the code of the run on time; the earlier late runs had held the late supply at twice its value (design notes, Late supplies held at twice their value). Over mismatch every sample ran: the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, met over these fixed seeds with little margin, and read -31.1 to -46.6 dB of THD, seven above -40 dB; the other corners' samples read 1.937 to 2.042 MHz. With the found code frozen at -40 and 125 C, 3.0 and 3.6 V, the typical samples read 1.818 to 2.009 MHz, five of them below 1.9 MHz (four at -40 C, one at 125 C). The THD and the low frozen-code side over mismatch, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
+With VDDA or VREF held at 0 V until 3 us after EN (the deck prints both 1.5 us after EN, and two rows hold them below 50 mV), f3dB read 1.996 MHz at tt (`signoff sim signoff/lpf.toml lpf --corner tt`, extracted core), the code of the run on time; the earlier late runs had held the late supply at twice its value (design notes, Late supplies held at twice their value). Over mismatch (`signoff run signoff/lpf.toml` of this version, extracted core) every sample ran: the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, met over these fixed seeds with little margin, and read -31.1 to -46.6 dB of THD, seven above -40 dB; the other corners' samples read 1.937 to 2.042 MHz. With the found code frozen at -40 and 125 C, 3.0 and 3.6 V, the typical samples read 1.818 to 2.009 MHz, five of them below 1.9 MHz (four at -40 C, one at 125 C). The THD and the low frozen-code side over mismatch, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
 
 One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 380 s of wall time at tt and 323 to 522 s over the 22 lpf runs of this version's whole run (from the times of its run folders' files), one ngspice thread each, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` of this version took 23.5 minutes, while one more lpf run of a crossing shared the machine for its first minutes. The four planted faults (a CMFB sense pair of the wrong polarity, a DAC leg of the wrong width, an input-pair finger on the wrong gate net and an inverted bit decision in gc_cal) were caught: the polarity, the DAC leg and the bit decision in that run, the finger in the last `signoff run signoff/ota.toml`, which this version did not change. The DAC leg was then judged on the model's agreement; it is now judged on the tuning line, which is one run at tt and read 9.75% against 3% on a patched copy.
 
