@@ -4,7 +4,14 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 .include $ROOT/ip/gc_biquad.spice
 .include $ROOT/ip/gc_master.spice
 
-.param force=0 codef=0 vdda_late=0 vref_late=0
+.param force=0 codef=0 vdda_late=0 vref_late=0 vdda_ramp=0 vref_tau=0
+* delay of the calibration by a slow supply, with room for the output to settle
+.param shift={vdda_ramp + 2*vref_tau}
+.csparam shift={shift}
+.csparam tstop={34u + shift}
+.csparam tone_start={22u + shift}
+.csparam clock_pulses={352 + floor(shift/62.5n + 0.5)}
+.csparam clock_high={vddd}
 .param rlogic={1 + force*1e9} rforce={1 + (1 - force)*1e9}
 
 * supplies and reference, either of them late by a given time after EN
@@ -16,13 +23,36 @@ guaranteedcutoff whole circuit: enable, calibration, tone, then AC and noise at 
 * over 0.2 us the run stopped on too small a step as RDY began to rise.
 * The late cases are gated by multiplying with (late > 0): ngspice reads
 * {c ? -x : 0} as +x, which held the late supply at twice its value instead of 0 V.
+* With vdda_ramp set, VDDA rises linearly from 0 V at t = 0 over that time: the
+* same four points then lie on one line. With vref_tau set, VREF rises as
+* 1.2 V (1 - exp(-t/vref_tau)) through the points that follow; while it is 0,
+* those points lie past the end of every run and hold 0 V, so the normal run
+* keeps its waveforms and time steps. Each of their times adds exactly 0 or 1 s:
+* written as t + 1 - 1, they fell 1e-16 s off the clock's edges, and ngspice
+* repeated its time points there.
 VVDDA vdda_dc 0 dc {vdd}
-VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)} 20n {-vdd*(1 - force)*(vdda_late > 0)}
-+ {0.5u + vdda_late} {-vdd*(1 - force)*(vdda_late > 0)} {0.7u + vdda_late} 0)
+VRAMPA vdda vdda_dc dc 0 pwl(0 {-vdd*(1 - force)}
++ 20n {-vdd*(1 - force)*((vdda_late > 0) + (vdda_ramp > 0)*(1 - 20n/max(vdda_ramp, 1u)))}
++ {0.5u + vdda_late} {-vdd*(1 - force)*((vdda_late > 0) + (vdda_ramp > 0)*(1 - 0.5u/max(vdda_ramp, 1u)))}
++ {0.7u + vdda_late + (vdda_ramp - 0.7u)*(vdda_ramp > 0)} 0)
 VVDDD vddd 0 {vddd}
 VVREF vref_dc 0 dc 1.2
-VRAMPR vref_s vref_dc dc 0 pwl(0 {-1.2*(1 - force)*(vref_late > 0)} {0.5u + vref_late}
-+ {-1.2*(1 - force)*(vref_late > 0)} {1.5u + vref_late} 0)
+VRAMPR vref_s vref_dc dc 0 pwl(0 {-1.2*(1 - force)*((vref_late > 0) + (vref_tau > 0))}
++ {0.5u + vref_late} {-1.2*(1 - force)*((vref_late > 0) + (vref_tau > 0)*exp(-0.5u/max(vref_tau, 1u)))}
++ {1.5u + vref_late} {-1.2*(1 - force)*(vref_tau > 0)*exp(-1.5u/max(vref_tau, 1u))}
++ {2.5u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-2.5u/max(vref_tau, 1u))}
++ {4u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-4u/max(vref_tau, 1u))}
++ {6u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-6u/max(vref_tau, 1u))}
++ {8u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-8u/max(vref_tau, 1u))}
++ {10u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-10u/max(vref_tau, 1u))}
++ {13u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-13u/max(vref_tau, 1u))}
++ {16u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-16u/max(vref_tau, 1u))}
++ {20u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-20u/max(vref_tau, 1u))}
++ {25u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-25u/max(vref_tau, 1u))}
++ {30u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-30u/max(vref_tau, 1u))}
++ {40u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-40u/max(vref_tau, 1u))}
++ {50u + (1 - (vref_tau > 0))} {-1.2*(1 - force)*(vref_tau > 0)*exp(-50u/max(vref_tau, 1u))}
++ {70u + (1 - (vref_tau > 0))} 0)
 RVREF vref_s vref 10
 
 * clock and enable, real edges through a source resistance
@@ -37,12 +67,13 @@ CEN en 0 10f
 
 * input: a 50 mV peak 2 MHz tone until 22 us, whose size at the output follows the cutoff,
 * then a 150 mV peak tone at 100 kHz; AC and noise are taken about a zero differential input
-* The 2 MHz tone ends after exactly 44 periods, at a zero crossing.
+* The 2 MHz tone ends after exactly 44 periods, at a zero crossing, and later by
+* shift with a slow supply.
 VCMI cmi 0 0.9
 VDCP dcp cmi dc 0 ac 0.5
 VDCN dcn cmi dc 0 ac 0.5 180
-BTESTP testp dcp v = {0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 - time)
-BTESTN testn dcn v = {-0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 - time)
+BTESTP testp dcp v = {0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 + {shift} - time)
+BTESTN testn dcn v = {-0.025*(1 - force)}*sin(2*pi*2e6*time)*u(22e-6 + {shift} - time)
 VTP tonep testp sin(0 0.075 100k 22u)
 VTN tonen testn sin(0 -0.075 100k 22u)
 RINP tonep inp 1k
@@ -107,7 +138,16 @@ save v(outp) v(outn) v(done) v(preset) v(code5) v(code4) v(code3) v(code2) v(cod
 + i(vvdda) v(xdut.xms.cmp) v(xdut.xms.cmn) v(xdut.t2p) v(xdut.t2n) v(vdda) v(vref)
 * start from rest with uic: the operating point with every block disabled has no reliable
 * solution at ss, -40 C, and the circuit powers up from zero anyway
-tran 5n 34u 0 10n uic
+* A slow supply delays the calibration by shift, so that run is longer, and its
+* 100 kHz tone and the end of its clock move with it.
+if shift > 0
+  alter @vtp[sin] = [ 0 0.075 100k $&tone_start ]
+  alter @vtn[sin] = [ 0 -0.075 100k $&tone_start ]
+  alter @vclk[pulse] = [ 0 $&clock_high 0 1n 1n 30.25n 62.5n $&clock_pulses ]
+  tran 5n $&tstop 0 10n uic
+else
+  tran 5n 34u 0 10n uic
+end
 let last = length(time) - 1
 let code = 32*(v(code5)[last] gt 0.5) + 16*(v(code4)[last] gt 0.5) + 8*(v(code3)[last] gt 0.5)
 let code = code + 4*(v(code2)[last] gt 0.5) + 2*(v(code1)[last] gt 0.5) + (v(code0)[last] gt 0.5)
@@ -122,7 +162,7 @@ echo "vref_2us_v = $&vref_at_2us"
 let vout = v(outp) - v(outn)
 let ivdda = -i(vvdda)
 let residual = v(xdut.xms.cmp) - v(xdut.xms.cmn) + v(xdut.t2p) - v(xdut.t2n)
-wrdata tran.txt vout v(done) ivdda v(preset) residual
+wrdata tran.txt vout v(done) ivdda v(preset) residual v(vdda) v(vref)
 alterparam force=1
 alterparam codef=$&code
 reset

@@ -7,10 +7,13 @@ gc_ready testbench with the real bias and divider
 .include $ROOT/ip/gc_lsdn.spice
 .options method=gear reltol=1e-4
 .csparam half = {vdd/2}
+.csparam half_d = {vddd/2}
 
-* supplies, VDDA late
+* supplies, VDDA late, then off and back on a slow ramp
+* The ramp rises over 30 us to the corner's VDDA, at which the IP must be
+* ready, and then falls to 1.8 V over 15 us.
 VDDD vddd 0 pwl(0 0 0.1u {vddd})
-VDDA vdda 0 pwl(0 0 4u 0 5u {vdd})
+VDDA vdda 0 pwl(0 0 4u 0 5u {vdd} 46u {vdd} 47u 0 50u 0 80u {vdd} 84u {vdd} 99u 1.8)
 VREADY vdda vdda_ready 0
 
 * enable at 0.5 us, off from 36 to 39 us
@@ -20,19 +23,20 @@ VEN en 0 pwl(0 0 0.5u 0 0.501u {vddd} 36u {vddd} 36.001u 0 39u 0 39.001u {vddd})
 VREF vref_source 0 pwl(0 0 0.1u 1.2 10u 1.2 10.2u 0 13u 0 33u 2.0 33.5u 1.2)
 RREF vref_source vref 50
 
-* bias outputs held at their usual pin voltages, following VDDA
-VIB1 ib1 0 pwl(0 0 4u 0 5u {vdd-1})
-VIB2 ib2 0 pwl(0 0 4u 0 5u {vdd-1})
-VIB3 ib3 0 pwl(0 0 4u 0 5u {vdd-1})
-VIB4 ib4 0 pwl(0 0 4u 0 5u {vdd-1})
-VIY1 iy1 0 pwl(0 0 4u 0 5u 2.0)
-VIY2 iy2 0 pwl(0 0 4u 0 5u 2.0)
-VIY3 iy3 0 pwl(0 0 4u 0 5u 2.0)
-VIY4 iy4 0 pwl(0 0 4u 0 5u 2.0)
-VICMX icmx 0 pwl(0 0 4u 0 5u {vdd-1})
-VICMY icmy 0 pwl(0 0 4u 0 5u {vdd-1})
-VICMM icmm 0 pwl(0 0 4u 0 5u {vdd-1})
-VIREF iref 0 pwl(0 0 4u 0 5u 1.0)
+* bias outputs held at their usual pin voltages, in proportion to VDDA
+BIB1 ib1 0 v = v(vdda)*{(vdd - 1)/vdd}
+BIB2 ib2 0 v = v(vdda)*{(vdd - 1)/vdd}
+BIB3 ib3 0 v = v(vdda)*{(vdd - 1)/vdd}
+BIB4 ib4 0 v = v(vdda)*{(vdd - 1)/vdd}
+BIY1 iy1 0 v = v(vdda)*{2.0/vdd}
+BIY2 iy2 0 v = v(vdda)*{2.0/vdd}
+BIY3 iy3 0 v = v(vdda)*{2.0/vdd}
+BIY4 iy4 0 v = v(vdda)*{2.0/vdd}
+BICMX icmx 0 v = v(vdda)*{(vdd - 1)/vdd}
+BICMY icmy 0 v = v(vdda)*{(vdd - 1)/vdd}
+BICMM icmm 0 v = v(vdda)*{(vdd - 1)/vdd}
+BIREF iref_pin 0 v = v(vdda)*{1.0/vdd}
+VIREF iref iref_pin 0
 
 XUP vddd vdda 0 en enh gc_lsup
 XBIAS vdda 0 enh ib1 ib2 ib3 ib4 iy1 iy2 iy3 iy4 vcasn vcasp icmx icmy icmm iref gc_bias
@@ -51,8 +55,10 @@ CRDYD rdyd 0 20f
 
 .control
 set num_threads=1
-echo "ready: VDDA late, VREF missing and swept, enable toggled"
-tran 5n 45u 0 20n
+echo "ready: VDDA late, VREF missing and swept, enable toggled, VDDA ramped"
+* Steps of at most 10 ns: with 20 ns the run stopped on too small a step at tt
+* as RDY fell, at 10.2 or 29.7 us depending on small changes to gc_ready.
+tran 5n 100u 0 10n
 let missing = 1e30
 
 * mark every measure as missing until it is found
@@ -105,7 +111,7 @@ meas tran final_en avg iref_current from=44u to=45u
 meas tran final_late_n avg v(vcasn) from=9u to=10u
 meas tran final_en_n avg v(vcasn) from=44u to=45u
 let late = (time gt 4e-6) * (time lt 10e-6)
-let after_enable = time gt 39e-6
+let after_enable = (time gt 39e-6)*(time lt 45e-6)
 let error_late = late*abs(iref_current/final_late - 1)
 let error_en = after_enable*abs(iref_current/final_en - 1)
 let error_late_n = late*abs(v(vcasn)/final_late_n - 1)
@@ -181,6 +187,18 @@ end
 if idd_off < missing
   let ready_off_na = abs(idd_off)*1e9
   echo "ready_off_na = $&ready_off_na"
+end
+
+* VDDA at the ready edges on the slow ramp
+let ramp_rise = missing
+let ramp_fall = missing
+meas tran ramp_rise find v(vdda) when v(rdyd)=$&half_d rise=1 td=50u
+meas tran ramp_fall find v(vdda) when v(rdyd)=$&half_d fall=1 td=84u
+if ramp_rise < missing
+  echo "vdda_ready_v = $&ramp_rise"
+end
+if ramp_fall < missing
+  echo "vdda_drop_v = $&ramp_fall"
 end
 .endc
 .end

@@ -8,7 +8,7 @@ Every figure below comes from a simulation with the IHP SG13G2 models and names 
 Operation
 ---------
 
-You drive EN high with CLK running. The search waits for the analog part: gc_ready raises RDY once the reference current flows, the cascode gates have settled and VCM lies inside 0.58 to 1.32 V, and RDY is combined with EN ahead of the logic's synchroniser. EN can therefore rise before VDDA or VREF, in any order. Once the analog part is ready, the logic waits 2 us for the bias and the common-mode loops to settle and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises 15.9 us after EN with every supply present (tt), 24 cycles after core M has taken the gm_B place, and the output is settled within 1% of a 2 MHz tone by 16.5 us. CODE holds the result. A new calibration runs after EN has been low, and also when RDY drops, for example when VDDA or VREF is lost and comes back.
+You drive EN high with CLK running. The search waits for the analog part: gc_ready raises RDY once the reference current flows, the cascode gates have settled, VCM lies inside 0.58 to 1.32 V and VDDA has reached about 2.8 V, and RDY is combined with EN ahead of the logic's synchroniser. RDY drops again below about 2.25 V of VDDA. Both VDDA levels are set against VCM, so they scale with VREF. EN can therefore rise before VDDA or VREF, in any order. Once the analog part is ready, the logic waits 2 us for the bias and the common-mode loops to settle and then searches the 6-bit code, most significant bit first, in 30 clock cycles a bit. DONE rises 15.9 us after EN with every supply present (tt), 24 cycles after core M has taken the gm_B place, and the output is settled within 1% of a 2 MHz tone by 16.5 us. CODE holds the result. A new calibration runs after EN has been low, and also when RDY drops, for example when VDDA or VREF is lost and comes back.
 
 Without a clock the logic stays idle, and the filter still filters through its own second transconductor at the DAC's reset code, but uncalibrated. Only DONE tells you that the cutoff has been trimmed.
 
@@ -161,7 +161,7 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 375
      - idac_settle, schematic
 
-With VDDA or VREF held at 0 V until 3 us after EN, f3dB read 1.996 MHz at tt, the code of the run on time, and the output settled by 19.7 us (VDDA late) and 19.4 us (VREF late) (``signoff sim signoff/lpf.toml lpf --corner tt``, extracted core). The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
+The 20 us start-up time counts from the last of three events: EN rising, VDDA reaching 3.0 V and VREF reaching 1.0 V. With VDDA ramped from 0 V over 30 us the output settled 13.8 us after VDDA reached 3.0 V (code 24, 1.996 MHz), and with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it settled 10.8 us after VREF reached 1.0 V (code 23, 1.967 MHz), 28.5 us after EN (``signoff sim signoff/lpf.toml lpf --corner tt --at vdda_ramp=30e-6``, and likewise ``vref_tau=10e-6``, extracted core). With VDDA or VREF held at 0 V until 3 us after EN, f3dB read 1.996 MHz at tt, the code of the run on time, and the output settled by 19.7 us (VDDA late) and 19.4 us (VREF late) (``signoff sim signoff/lpf.toml lpf --corner tt``, extracted core). The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
 
 Timing
 ------

@@ -372,6 +372,20 @@ After the comparator's wells were moved to VDDA and the late-supply waveforms we
 
 Every late run now finds the code of the run on time. With VDDA late at ff_wcs_cold, DONE rose at 19.8 us, and the output, which takes 1.8 us to settle after DONE at that crossing, had not settled when the bench's 2 MHz test tone ended at 22 us, so the post gave no figure. The misses that stay listed are the frozen-code range at ss_bcs (1.799 MHz) and ss_bcs_hot (2.116 MHz), VCM's upper ready edge at ss_bcs_hot, the settling window of the late run at ff_wcs_cold, and, from the first pass, gm r_out and the tuning line at ff_hot_low and ss_bcs_hot. Noise and VDDA current read up to 380.9 uVrms and 1.288 mA at the crossings with bcs passives, against limits that the specification sets at tt only.
 
+Ready flag blind to the VDDA level
+----------------------------------
+
+In a run of the previous version with VDDA ramped from 0 to 3.3 V over 30 us and EN at 0.5 us (tt, extracted core, logic in d_cosim), RDY rose at VDDA 1.28 V (1.38 V at ss_cold). The search then ran while VDDA rose through 1.71 to 2.74 V, kept its four upper bits and found code 60, which gave 2.969 MHz at 3.3 V against 1.996 MHz at the on-time code 24. Every check in gc_ready passed at low VDDA. The current sense trips near 0.96 V, the settled delay runs through PMOS devices that VCASP near 0 V holds fully on, and the VCM window follows VREF. The late-VDDA rows apply VDDA as a step, so they could not show it.
+
+gc_ready now compares a tap of VDDA with VCM in a PMOS pair. The tap is 9/28 of VDDA while the supply is low and 12/31 once it is good, so RDY rises at 2.80 V and falls at 2.33 V by design, and the low falling level keeps RDY up at 3.0 V with VCM near the top of its window. The string is 31 equal rppd units of 170 kOhm (0.63 uA at 3.3 V), cut by EN. A 0.48 pF capacitor from VDDA to the tap cancels the lag that the units' own capacitance gives on a ramp (about 0.12 V at 0.1 V/us without it). The pair's output reads a low supply unless the pair's own current pulls it up, and it is also cleared while the window's upper check reads above, because charge left after a short loss of VDDA otherwise let RDY rise at 1.19 V at ss_cold. On a 30 us ramp RDY rose at 2.796 to 2.813 V and fell at 2.251 to 2.271 V over the four corners, and gc_ready drew at most 2.53 uA while ready (``signoff sim signoff/lpf.toml ready``, schematic). With VDDA ramped over 30 us the lpf bench found code 24 and 1.99578 MHz, and the output settled 13.8 us after VDDA reached 3.0 V (``--at vdda_ramp=30e-6``, tt, extracted core). With VREF rising as 1.2 V (1 - exp(-t / 10 us)) it found code 23 and 1.967 MHz, DONE came 27.8 us after EN, and the output settled 10.8 us after VREF reached 1.0 V. Two ready rows hold the levels at every corner, and four lpf rows the f3dB and the start-up time of both cases at tt.
+
+The string keeps charging for some microseconds after EN falls, so gc_ready's current 2 to 3 us after EN falls rose from about 1 nA to 212 to 277 nA (43 nA after 9 us); no row covers that current. The ready bench has no mismatch run, and the level check's offset was not simulated.
+
+Measurement library reading garbled tables
+------------------------------------------
+
+``tools/gcmeas.py`` read a four-column file written without ``wr_singlescale`` as a three-column gm table, so its imaginary column held the frequencies, dropped a first data row such as "nan 1.0" as a header without a word, and the model bench kept the first of two capacitor arrays on a node. ``read_table`` now takes the exact column count, reads a first line as names only when no word of it is a number and there is one name a column, and fails on any value that is not finite. The model bench's netlist reader fails on a second cap_cmim on a node. Each case has its test in ``tests/test_gcmeas.py`` and ``tests/test_model.py``, and the lpf, tuning and model posts gave the same figures as before on copies of real run folders.
+
 vlnggen output name
 -------------------
 
@@ -387,7 +401,9 @@ The DAC's settling has a bench of its own, because the level sweep of the first 
 Logic bench
 -----------
 
-``tests/logic/run.sh all`` runs two Icarus benches of gc_cal and prints their failure counts, as the logic bench of the filter's configuration. The first wraps gc_cal around a model of the master and the comparator, in which gm rises with the code, the integral adds the gm of the code present in each integrating cycle, and the comparator reads high at the strobe when the integral is positive. A 2.5 uS offset in the model cancels only under an exact eight-and-eight chop, so a misplaced chop moves the found code. The bench runs 191 targets (below code 0, above code 63, and halfway, 2% below and 2% above every code step), compares every output with the schedule at every cycle, checks that the gated clock has no edge for 256 cycles after DONE while the comparator toggles, restarts the search by dropping EN or RDY at seven points of the sequence, and holds the comparator stuck at either level. It read 0 failures in 624 checks in 0.6 s. Both benches first printed their counts as ``logic.failures`` and ``logic.unknown_outputs``, which signoff does not read, because it files a bench's bare names under the bench's own name, so the rows would have had no value. They now print ``failures`` and ``unknown_outputs`` under one command bench named logic, and the flow script prints its three figures the same way. The reset test starts every register unknown and counts the output bits that are unknown or floating while EN or RDY is low, through a calibration and after it. It read 0.
+``tests/logic/run.sh all`` runs two Icarus benches of gc_cal and prints their failure counts, as the logic bench of the filter's configuration. The first wraps gc_cal around a model of the master and the comparator, in which gm rises with the code, the integral adds the gm of the code present in each integrating cycle, and the comparator reads high at the strobe when the integral is positive. A 2.5 uS offset in the model cancels only under an exact eight-and-eight chop, so a misplaced chop moves the found code. The bench runs 191 targets (below code 0, above code 63, and halfway, 2% below and 2% above every code step), compares every output with the schedule at every cycle, checks that the gated clock has no edge for 256 cycles after DONE while the comparator toggles, restarts the search by dropping EN or RDY at seven points of the sequence, and holds the comparator stuck at either level. It read 0 failures in 624 checks in 0.6 s. Both benches first printed their counts as ``logic.failures`` and ``logic.unknown_outputs``, which signoff does not read, because it files a bench's bare names under the bench's own name, so the rows would have had no value. They now print ``failures`` and ``unknown_outputs`` under one command bench named logic, and the flow script prints its three figures the same way. The reset test starts EN and RDY unknown and steps them low at 1 ns, before the first clock edge at 31.25 ns, because Icarus sees no falling edge on a signal that is 0 from time 0, so an input held low from the start never fires the asynchronous clear. It samples every output each nanosecond up to that edge, then after both edges of every cycle while EN or RDY is low, through a calibration and after it, and counts the output bits that were unknown or floating. It read 0 in 630 samples.
+
+The first reset test sampled only after the first clock edge, and with the synchroniser's asynchronous clear removed it still read 0. With that slip (``tests/faults/sync_clear.patch`` on a copy) the present test reads 12 unknown outputs, all before the first clock edge, and the bench 12 failures (``signoff sim signoff/lpf.toml logic`` on the patched copy). The configuration judges that fault on logic_reset.
 
 With the bit decision inverted (``tests/faults/cal_bit_decision.patch`` on a copy) the bench read 415 failures. Other one-line slips tried on copies and then deleted read 269 (chop one cycle late), 1 (clock gate removed), 10 (restart on EN only), 207 (swap or start-up one cycle short), and 7 unknown outputs (code and strobe left out of the reset).
 
@@ -402,7 +418,7 @@ The core's gm/I_X falls by 7.7 to 13.3% over the DAC's range (ss_cold to ss_hot)
 
 ``make tuning`` (``model/tuning_sweep.py``) then ran the model over all 64 codes and the transistors at codes 0, 9, 18, 27, 32, 36, 45, 54 and 63 at every corner. The model stayed within 1.89% (tt), 1.87% (ss_hot), 1.92% (ss_cold) and 1.77% (ff_cold) of the transistors at those codes. The table is ``doc/model_tuning_table.rst``.
 
-With one bit-5 leg of the DAC output that feeds core M at half width (``tests/faults/idac_leg.patch`` on a copy), the fitted step fell from 93.65 to 84.87 nA a code, the DAC line's deviation rose from 0.014% to 2.75%, the transistors' f3dB at code 32 fell to 1.758 MHz, and model_agreement read 23.4% (tt, with the model's earlier local K_T). The tuning line then read 9.75% from straight against 3% (``signoff sim`` of tuning at tt on the patched copy), and the configuration judges the fault on that row, because it runs once at tt, where the model bench runs at four corners with two ngspice runs each.
+With one bit-5 leg of the DAC output that feeds core M at half width (``tests/faults/idac_leg.patch`` on a copy), the fitted step fell from 93.65 to 84.87 nA a code, the DAC line's deviation rose from 0.014% to 2.75%, the transistors' f3dB at code 32 fell to 1.758 MHz, and model_agreement read 23.4% (tt, with the model's earlier local K_T). The tuning line then read 9.75% from straight against 3% (``signoff sim`` of tuning at tt on the patched copy). The fault was first judged on that row alone, although its patch said that the model bench must catch it, so no planted fault moved a figure of the model. With the present model, model_agreement reads 23.09% at tt on the patched copy against 0.157% without it, the fitted DAC step falls from 93.65 to 84.87 nA a code and the DAC line's deviation rises from 0.014% to 2.75% (``signoff sim signoff/lpf.toml model --corner tt`` on both). The configuration now judges the same patch twice, once on tuning_linearity and once on model_agreement. A model run takes about 50 s a corner.
 
 Logic flow
 ----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, and rows 21 to 23 from the measurements of that reading. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, rows 21 to 23 from the measurements of that reading, and rows 24 to 29 from a reading of the filter with its core drawn. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,28 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - minor
      - Kept at six bits: the spread is met over the fixed seeds with the quantization in it, and a seventh bit would add 30 cycles (1.9 us) to the 239 of the sequence and take the quantization's 0.36% to 0.18%, which moves the total sigma by about 0.04%.
      - cutoff_spread; calibration_time.
+   * - 24
+     - gc_ready ignored the VDDA level: with VDDA ramped over 30 us, RDY rose at 1.28 V (1.38 V at ss_cold), the strobes came at VDDA 1.71 to 2.74 V and the search found code 60 (2.969 MHz at 3.3 V).
+     - major
+     - A VDDA level check in gc_ready, a 31-unit rppd tap of VDDA against VCM in a PMOS pair that reads a low supply by default. RDY rises at 2.80 V and falls at about 2.26 V at every corner.
+     - ready_vdda_rise and ready_vdda_fall (ready bench, 30 us ramp, every corner); f3db_vdda_ramp (lpf bench, tt).
+   * - 25
+     - The 20 us start-up counted from EN, which may come before the supplies: with VREF rising as 1.2 V (1 - exp(-t / 10 us)) DONE came 27.8 us after EN.
+     - minor
+     - The datasheet counts the 20 us from the last of EN rising, VDDA reaching 3.0 V and VREF reaching 1.0 V, and the lpf post prints that time.
+     - startup_vref_slow and startup_vdda_ramp (lpf bench, tt), f3db_vref_slow.
+   * - 26
+     - No planted fault moved a figure of the model: the DAC-leg patch was judged on the transistor tuning line only.
+     - major
+     - The same patch has a second named fault entry on model_agreement, and its first lines name both rows. It reads 23.09% at tt against 0.157% without it.
+     - The idac_leg_model fault (model bench at every corner).
+   * - 27
+     - The reset test first sampled after a clock edge, so with the synchroniser's asynchronous clear removed it still read no unknown output.
+     - minor
+     - EN and RDY start unknown and step low at 1 ns, and every output is sampled each nanosecond up to the first edge. The slip reads 12 unknown outputs.
+     - logic_reset; the sync_clear fault.
+   * - 28
+     - The measurement library read a four-column table as a three-column one, dropped a numeric first row as a header, and the model bench kept the first of two capacitor arrays on a node.
+     - minor
+     - Exact column counts, a header only as wr_vecnames writes it, an error on any value that is not finite and on a second array on a node.
+     - ``tests/test_gcmeas.py`` and ``tests/test_model.py``.

@@ -41,27 +41,34 @@ def spice_number(text):
 
 
 def node_parts(path=BIQUAD):
-    """The capacitor array sizes and fixed capacitors on one side of nodes X and Y."""
-    parts = {"x": {"cmim": [], "fixed": 0.0}, "y": {"cmim": [], "fixed": 0.0}}
+    """The capacitor array size and fixed capacitance on one side of nodes X and Y."""
+    parts = {"x": {"cmim": None, "fixed": 0.0}, "y": {"cmim": None, "fixed": 0.0}}
     sides = {"xp": "x", "outp": "y"}
     try:
         lines = path.read_text(encoding="ascii").splitlines()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: {error}") from error
-    for line in lines:
+    for number, line in enumerate(lines, 1):
         words = line.split(";")[0].split()
         if len(words) < 4 or words[0].startswith(("*", ".", "+")):
             continue
         node = words[1].lower()
         if node not in sides or words[2].lower() != "vss":
             continue
+        part = parts[sides[node]]
         if words[0].upper().startswith("C"):
-            parts[sides[node]]["fixed"] += spice_number(words[3])
+            part["fixed"] += spice_number(words[3])
         elif words[3].lower() == "cap_cmim":
+            # The blocks deck measures one array a node, so a second one must stop the fit
+            # rather than leave its capacitance out.
+            if part["cmim"] is not None:
+                raise MeasureError(f"{path}: line {number} is a second cap_cmim on node {words[1]}")
             size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            parts[sides[node]]["cmim"].append((size["w"], size["l"]))
+            if "w" not in size or "l" not in size:
+                raise MeasureError(f"{path}: line {number} gives no w and l for its cap_cmim")
+            part["cmim"] = (size["w"], size["l"])
     for side, part in parts.items():
-        if not part["cmim"]:
+        if part["cmim"] is None:
             raise MeasureError(f"{path}: no cap_cmim found on node {side.upper()}")
     return parts
 
@@ -80,7 +87,7 @@ def write_spiceinit(folder, header):
 
 
 def blocks_deck(header, netlist, parts, gm_currents):
-    cmim = [("c2", *parts["x"]["cmim"][0]), ("c1", *parts["y"]["cmim"][0])]
+    cmim = [("c2", *parts["x"]["cmim"]), ("c1", *parts["y"]["cmim"])]
     lines = [
         "guaranteedcutoff model fit: gc_ota, gc_idac and the node loads",
         f".include {header}",

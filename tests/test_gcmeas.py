@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import gcmeas  # noqa: E402
 
+CASES = Path(__file__).resolve().parents[1] / "tests/cases"
+
 
 def butterworth(freq, cutoff):
     s = 1j * freq / cutoff
@@ -176,6 +178,25 @@ def test_read_table_with_names(tmp_path):
     named = tmp_path / "named.txt"
     named.write_text(" time vout\n 1.0e-9 2.0\n 2.0e-9 3.0\n")
     assert gcmeas.read_table(named, 2)[1, 1] == 3.0
+
+
+def test_read_table_of_ngspice():
+    # wrdata_rc.sp wrote it, an RC low-pass of 1 kOhm and 1 nF with wr_vecnames
+    table = gcmeas.read_table(CASES / "wrdata_rc_named.txt", 2)
+    assert table.shape == (81, 2)
+    assert gcmeas.f3db(table[:, 0], table[:, 1]) == pytest.approx(1 / (2 * math.pi * 1e-6), rel=1e-3)
+
+
+@pytest.mark.parametrize("name, columns, reason", [
+    ("wrdata_no_singlescale.txt", 3, "holds 4 columns, expected 3"),
+    ("wrdata_rc_named.txt", 3, "2 names on line 1"),
+    ("nan_first_row.txt", 2, "line 1 holds a value that is not a number"),
+    ("empty_table.txt", 2, "0 rows of data"),
+    ("no_such_table.txt", 2, "No such file"),
+])
+def test_read_table_garbled(name, columns, reason):
+    with pytest.raises(gcmeas.MeasureError, match=reason):
+        gcmeas.read_table(CASES / name, columns)
 
 
 def test_phase_margin_known():

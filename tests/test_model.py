@@ -108,8 +108,8 @@ def test_capacitance_known():
 
 def test_node_parts_of_the_biquad():
     parts = model_bench.node_parts()
-    assert parts["x"]["cmim"] == [("87u", "87u")]
-    assert parts["y"]["cmim"] == [("57u", "57u")]
+    assert parts["x"]["cmim"] == ("87u", "87u")
+    assert parts["y"]["cmim"] == ("57u", "57u")
     assert parts["x"]["fixed"] == pytest.approx(40e-15)
     assert parts["y"]["fixed"] == pytest.approx(40e-15)
 
@@ -117,6 +117,11 @@ def test_node_parts_of_the_biquad():
 def test_node_parts_missing_file():
     with pytest.raises(MeasureError):
         model_bench.node_parts(CASES / "model_no_such_biquad.spice")
+
+
+def test_node_parts_two_arrays_on_a_node():
+    with pytest.raises(MeasureError, match="second cap_cmim on node XP"):
+        model_bench.node_parts(CASES / "two_cmim.spice")
 
 
 # comparison

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+NGSPICE = shutil.which("ngspice")
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
@@ -47,18 +49,23 @@ def envelope_settled(start=14e-6, span=0.2e-6, step=0.015, final=0.05, period=0.
 READY_US = (envelope_settled() - 0.5e-6) * 1e6
 
 
-def write_lpf_run(folder, sign=1.0):
-    time = np.linspace(0, 34e-6, 68001)
-    size = 0.035 + np.where(time < 14e-6, 0.0, 0.015 * (1 - np.exp(-(time - 14e-6) / 0.2e-6)))
+def write_lpf_run(folder, sign=1.0, shift=0.0, second=0.0, vdda=None, vref=None):
+    """A synthetic lpf run; shift delays the calibration and lengthens the run as the deck does
+    for a slow supply, and vdda and vref are functions of time (3.3 V and 1.2 V throughout by default)."""
+    time = np.linspace(0, 34e-6 + shift, round((34e-6 + shift) / 0.5e-9) + 1)
+    start = 14e-6 + shift
+    size = 0.035 + np.where(time < start, 0.0, 0.015 * (1 - np.exp(-(time - start) / 0.2e-6)))
     test_tone = size * np.sin(2 * math.pi * 2e6 * time)
-    phase = 2 * math.pi * 1e5 * (time - 22e-6)
-    tone = 0.15 * np.sin(phase) + 0.0015 * np.sin(3 * phase) + 0.004
-    vout = sign * np.where(time < 22e-6, test_tone, tone)
-    done = np.where(time < 14e-6, 0.0, 1.2)
+    phase = 2 * math.pi * 1e5 * (time - 22e-6 - shift)
+    tone = 0.15 * np.sin(phase) + second * np.sin(2 * phase) + 0.0015 * np.sin(3 * phase) + 0.004
+    vout = sign * np.where(time < 22e-6 + shift, test_tone, tone)
+    done = np.where(time < start, 0.0, 1.2)
     ivdda = np.full_like(time, 0.8e-3)
-    preset = np.where((time > 10e-6) & (time < 12e-6), 1.2, 0.0)
-    residual = np.where(time < 12e-6, 0.5e-3, 0.3)
-    np.savetxt(folder / "tran.txt", np.column_stack([time, vout, done, ivdda, preset, residual]))
+    preset = np.where((time > 10e-6 + shift) & (time < 12e-6 + shift), 1.2, 0.0)
+    residual = np.where(time < 12e-6 + shift, 0.5e-3, 0.3)
+    supply = np.full_like(time, 3.3) if vdda is None else vdda(time)
+    reference = np.full_like(time, 1.2) if vref is None else vref(time)
+    np.savetxt(folder / "tran.txt", np.column_stack([time, vout, done, ivdda, preset, residual, supply, reference]))
     freq = np.logspace(3, 8, 201)
     np.savetxt(folder / "ac.txt", np.column_stack([freq, butterworth(freq, 2e6)]))
     freq = np.logspace(3, 7, 81)
@@ -79,11 +86,55 @@ def test_lpf_post_known(tmp_path, sign):
     assert figures["noise_uvrms"] == pytest.approx(50e-3 * math.sqrt(1e7 - 1e3), rel=2e-3)
     assert figures["t_done_us"] == pytest.approx(13.5, abs=0.01)
     assert figures["t_ready_us"] == pytest.approx(READY_US, abs=0.05)
+    assert figures["t_ready_supplies_us"] == pytest.approx(READY_US, abs=0.05)
+    assert figures["hd2_pct"] < 0.01
     assert figures["test_tone_gain"] == pytest.approx(1.0, rel=1e-3)
     assert figures["offset_mv"] == pytest.approx(4.0 * sign, abs=0.01)
     assert figures["preset_residual_mv"] == pytest.approx(0.5, rel=1e-3)
     assert figures["f3db_drift_min_mhz"] == pytest.approx(1.8, rel=3e-3)
     assert figures["f3db_drift_max_mhz"] == pytest.approx(2.2, rel=3e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_lpf_post_second_harmonic(tmp_path, sign):
+    write_lpf_run(tmp_path, sign, second=0.0045)
+    code, figures = run_post("lpf_post.py", tmp_path)
+    assert code == 0
+    assert figures["hd2_pct"] == pytest.approx(3.0, abs=0.03)
+    assert figures["thd_db"] == pytest.approx(20 * math.log10(math.sqrt(0.03**2 + 0.01**2)), abs=0.2)
+
+
+SETTLED_LATE = envelope_settled(start=34e-6)
+
+
+@pytest.mark.parametrize("vdda_in, vref_in", [(9.06e-6, 20e-6), (25e-6, 20e-6)])
+def test_lpf_post_slow_supplies(tmp_path, vdda_in, vref_in):
+    # VDDA rises linearly through 2.99 V at vdda_in, VREF exponentially through 1.0 V at vref_in
+    slope = 2.99 / vdda_in
+    tau = vref_in / math.log(6)
+    write_lpf_run(tmp_path, shift=20e-6, vdda=lambda t: np.minimum(slope * t, 3.3),
+                  vref=lambda t: 1.2 * (1 - np.exp(-t / tau)))
+    code, figures = run_post("lpf_post.py", tmp_path)
+    assert code == 0
+    assert figures["t_done_us"] == pytest.approx(33.5, abs=0.01)
+    assert figures["t_ready_us"] == pytest.approx((SETTLED_LATE - 0.5e-6) * 1e6, abs=0.05)
+    assert figures["t_ready_supplies_us"] == pytest.approx((SETTLED_LATE - max(vdda_in, vref_in)) * 1e6, abs=0.05)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.2)
+    assert figures["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_lpf_post_supply_out_of_range(tmp_path):
+    write_lpf_run(tmp_path, vdda=lambda t: np.full_like(t, 2.9))
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
+    write_lpf_run(tmp_path, vref=lambda t: np.where(t < 10e-6, 1.2, 0.9))
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
+
+
+def test_lpf_post_without_supply_columns(tmp_path):
+    write_lpf_run(tmp_path)
+    tran = np.loadtxt(tmp_path / "tran.txt")
+    np.savetxt(tmp_path / "tran.txt", tran[:, :6])
+    assert run_post("lpf_post.py", tmp_path)[0] == 1
 
 
 def test_lpf_post_drift_worst_either_order(tmp_path):
@@ -193,3 +244,46 @@ def test_adcload_post_missing_and_garbled(tmp_path):
     freq = np.logspace(5, 7, 50)
     np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, butterworth(freq, 2e6)]))
     assert run_post("adcload_post.py", tmp_path)[0] == 1
+
+
+def ready_ramp_figures(tmp_path, rdyd_points):
+    """The ready deck's slow-ramp measures run on a VDDA ramp of 0.1 V/us from 50 us and a
+    made-up RDYD, printed as the deck prints them."""
+    deck = (ROOT / "benches/ready.sp").read_text()
+    start = deck.index("* VDDA at the ready edges on the slow ramp")
+    block = deck[start:deck.index(".endc", start)]
+    (tmp_path / "ramp.sp").write_text(f"""ready ramp measures on made-up waveforms
+.csparam half_d = 0.6
+VDDA vdda 0 pwl(0 0 4u 0 5u 3.3 46u 3.3 47u 0 50u 0 83u 3.3 84u 3.3 99u 1.8)
+VRDYD rdyd 0 pwl({rdyd_points})
+RVDDA vdda 0 1k
+RRDYD rdyd 0 1k
+.control
+set num_threads=1
+tran 10n 100u 0 10n
+let missing = 1e30
+{block}.endc
+.end
+""")
+    result = subprocess.run([NGSPICE, "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value and name.strip() in ("vdda_ready_v", "vdda_drop_v"):
+            figures[name.strip()] = float(value)
+    return figures
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_ready_ramp_levels(tmp_path):
+    # ready at 5.5 us and lost at 36 us in the first part, then up at 78 us (2.8 V) and down at 94 us (2.3 V)
+    points = "0 0 5.5u 0 5.51u 1.2 36u 1.2 36.01u 0 78u 0 78.01u 1.2 94u 1.2 94.01u 0"
+    figures = ready_ramp_figures(tmp_path, points)
+    assert figures["vdda_ready_v"] == pytest.approx(2.8, abs=0.01)
+    assert figures["vdda_drop_v"] == pytest.approx(2.3, abs=0.01)
+
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
+def test_ready_ramp_never_ready(tmp_path):
+    figures = ready_ramp_figures(tmp_path, "0 0 5.5u 0 5.51u 1.2 36u 1.2 36.01u 0")
+    assert figures == {}

@@ -9,19 +9,47 @@ class MeasureError(ValueError):
     pass
 
 
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path, columns):
-    """Read an ngspice wrdata file as float columns, with or without its line of names."""
+    """Read an ngspice wrdata file of exactly 'columns' float columns, with or without its line of names.
+
+    wr_vecnames writes one name a column, a complex vector's name twice. A first line that
+    holds a number, nan included, is data. Lines led by '#', as numpy's savetxt writes its
+    header, are skipped.
+    """
     try:
         with open(path, encoding="ascii") as handle:
-            first = handle.readline().split()
-        names = bool(first) and any(c.isalpha() and c not in "eE" for c in first[0])
-        data = np.loadtxt(path, ndmin=2, skiprows=1 if names else 0)
-    except (OSError, ValueError, UnicodeDecodeError) as error:
+            rows = [(number, line.split()) for number, line in enumerate(handle, 1)
+                    if line.strip() and not line.lstrip().startswith("#")]
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] < columns:
-        raise MeasureError(f"{path}: expected {columns} columns and 2 rows or more, got {data.shape}")
-    if not np.all(np.isfinite(data[:, :columns])):
-        raise MeasureError(f"{path}: value that is not a number")
+
+    # line of names
+    if rows and not any(_is_number(word) for word in rows[0][1]):
+        number, names = rows.pop(0)
+        if len(names) != columns:
+            raise MeasureError(f"{path}: {len(names)} names on line {number}, expected {columns} columns")
+
+    # data
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows of data, expected 2 or more")
+    for number, words in rows:
+        if len(words) != columns:
+            raise MeasureError(f"{path}: line {number} holds {len(words)} columns, expected {columns}")
+    try:
+        data = np.array([words for _, words in rows], dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    finite = np.all(np.isfinite(data), axis=1)
+    if not np.all(finite):
+        raise MeasureError(f"{path}: line {rows[int(np.argmin(finite))][0]} holds a value that is not a number")
     return data
 
 

@@ -4,12 +4,14 @@
 module gc_cal_reset;
 
   localparam real HalfPeriod = 31.25;
+  localparam real StepTime   = 1.0;
 
-  // Inputs start low and every register of gc_cal starts unknown, so the
-  // reset reaches the sequencer only through the clocked synchroniser.
+  // EN and ready start unknown and step low before the first clock edge.
+  // Icarus sees no falling edge on a signal that is 0 from time 0, so inputs
+  // held low from the start would never fire the asynchronous clear.
   logic        clk   = 1'b0;
-  logic        en    = 1'b0;
-  logic        ready = 1'b0;
+  logic        en    = 1'bx;
+  logic        ready = 1'bx;
   logic        cmp   = 1'bx;
   logic [5:0]  code;
   logic        preset;
@@ -41,6 +43,28 @@ module gc_cal_reset;
 
   assign outputs = {code, preset, chop, strobe, swap, cal_on, done};
 
+  // record which outputs are unknown now
+  task automatic sample(inout logic [11:0] seen);
+    for (int index = 0; index < 12; index++) seen[index] |= $isunknown(outputs[index]);
+    samples++;
+  endtask
+
+  // sample every nanosecond until the first clock edge
+  task automatic watch_start();
+    logic [11:0] seen = '0;
+    int          count = 0;
+
+    while (!clk) begin
+      sample(seen);
+      count++;
+      #1;
+    end
+
+    unknown |= seen;
+    $display("logic reset: before the first clock edge, %0d samples, %0d unknown output bits",
+             count, $countones(seen));
+  endtask
+
   // sample the outputs after both clock edges
   task automatic watch(input string phase, input int count);
     logic [11:0] seen = '0;
@@ -48,11 +72,10 @@ module gc_cal_reset;
     repeat (count) begin
       @(posedge clk);
       #1;
-      for (int index = 0; index < 12; index++) seen[index] |= $isunknown(outputs[index]);
+      sample(seen);
       @(negedge clk);
       #1;
-      for (int index = 0; index < 12; index++) seen[index] |= $isunknown(outputs[index]);
-      samples += 2;
+      sample(seen);
     end
 
     unknown |= seen;
@@ -71,9 +94,12 @@ module gc_cal_reset;
   endfunction
 
   initial begin
-    // let the first clock edge reach the synchroniser
-    @(posedge clk);
-    #1;
+    // step EN and ready low, then let the clear settle
+    #StepTime;
+    en    = 1'b0;
+    ready = 1'b0;
+    #StepTime;
+    watch_start();
 
     // hold reset and vary the inputs around it
     watch("EN and ready low", 16);
