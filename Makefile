@@ -15,7 +15,7 @@ LAYOUT := build/layout/gc_ota.mag
 MERGED := build/extracted/gc_ota.merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv cosim typical corners plots test unit signoff layout extract kitrules model tuning clean
+.PHONY: all venv cosim typical corners plots test unit signoff layout extract kitrules model tuning montecarlo clean
 
 all: venv cosim
 
@@ -42,6 +42,17 @@ typical: all $(LAYOUT) $(MERGED)
 corners: all $(LAYOUT) $(MERGED)
 	for corner in $(CORNERS); do signoff sim signoff/lpf.toml lpf --corner $$corner --samples 0 || exit 1; done
 	signoff sim signoff/lpf.toml lpf --corner tt --samples 2
+
+# mismatch yield at the typical corner on seeds that CI does not use, outside CI
+# signoff sim exits non-zero while a mismatch row is missed, so its status is not
+# taken; the table generator fails on its own when a sample folder is missing.
+MC_SEED := 5113
+MC_SAMPLES := 30
+MC_RUN := signoff sim signoff/lpf.toml lpf --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED)
+montecarlo: all $(LAYOUT) $(MERGED)
+	-$(MC_RUN) --out build/montecarlo > build/montecarlo.log 2>&1
+	$(PYTHON) tools/montecarlo_table.py build/montecarlo/spec/lpf "$(MC_RUN)" > build/montecarlo_table.rst
+	mv build/montecarlo_table.rst doc/montecarlo_table.rst
 
 # draw the datasheet curves from the last make signoff
 plots: venv

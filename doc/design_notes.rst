@@ -222,6 +222,152 @@ The ten typical samples read -27.6 to -47.8 dB of THD, six of them above -40 dB,
 
 With every sample running (next notes, after the comparator's wells were moved), the ten typical samples read -31.1 to -46.6 dB, seven above -40 dB, with output offsets of -38.4 to +31.4 mV (``signoff sim signoff/lpf.toml lpf``, extracted core). The four worst, -31.1 to -34.9 dB, carry 27 to 38 mV of offset; samples 3, 4 and 8 miss by 0.2 to 3.3 dB with 8 to 16 mV, so part of the second harmonic is each core's own imbalance, as the offset sweep alone would not predict. At 0.52% HD2 for each 10 mV, -40 dB needs every offset below about 19 mV, a sigma near 7 mV against the 21 mV of these ten samples (mean +8.7 mV). The core's offset is spread over its squarers (7.9 mV), its PMOS and NMOS legs (4.45 and 4.42 mV) and its pair (2.5 mV), so halving it needs four times the area in every group; widening the squarers alone moved nothing (attempt 1), and the drawn core's excess phase, 2.34 degrees at ss_hot against 2.5 at 0.008 to 0.013 degrees a femtofarad on its inner nodes, leaves no room for four times the gate area on the cell and GP nodes. The other lever is to trim or cancel the offsets of cores A and C, which needs a second calibration loop with its own DACs and sequence; the plan has none, and the continuous-time path cannot be chopped at its own cutoff. After the three attempts recorded above, thd_mismatch stays pending with its best figure.
 
+Second harmonic and drift over mismatch, attributed
+---------------------------------------------------
+
+The reading above budgeted on the output offset. It was taken again on the transistors, per core and per device group. Each worst sample of ``signoff sim signoff/lpf.toml lpf --corner tt,ss_cold,ff_cold`` (the version before the ready flag's VDDA check, extracted core in every gm place, the samples CI drew then) was run again from its own run folder with its found code forced, in a deck that holds the filter at that code and applies the 150 mV tone from its operating point. The mismatch of one group was removed by scaling its draws to zero in a copy of the kit's MOS mismatch library, so every other device keeps its draw. The kit's own ``mm_ok=0`` skips the draw and shifts every later device's, so it was not used. With nothing removed the deck gave the lpf bench's figures (sample 6: 2.00718 against 2.00721 MHz, -31.12 against -31.12 dB, -38.41 mV). The groups of a core are the input pair, the squarers (a on the cell node, b from VREF, c the copy of a and its cascode k), the squarer reference, the PMOS mirrors and legs, the NMOS mirrors and legs, and the bias (tail, fold sinks, I_X mirror). The table gives HD2 (%) with the mismatch of the named group removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed in
+     - tt 6
+     - tt 1
+     - tt 5
+     - ss_cold 1
+     - ff_cold 1
+   * - nothing
+     - 2.74
+     - 2.74
+     - 2.41
+     - 4.34
+     - 5.39
+   * - core A
+     - 0.67
+     - 1.73
+     - 0.73
+     - 2.57
+     - 3.37
+   * - core C with its second output set
+     - 2.11
+     -
+     - 1.58
+     - 1.87
+     - 2.16
+   * - A's squarers and reference
+     - 1.08
+     - 1.06
+     - 1.17
+     - 1.72
+     - 2.11
+   * - C's squarers and reference
+     - 1.91
+     - 1.69
+     - 1.38
+     - 2.66
+     - 3.28
+   * - A's PMOS mirrors and legs
+     - 2.37
+     - 3.66
+     - 1.75
+     - 5.59
+     - 7.35
+   * - C's PMOS mirrors and legs
+     - 2.86
+     - 2.55
+     - 2.71
+     - 4.20
+     - 5.14
+   * - A's NMOS mirrors and legs
+     - 2.68
+     - 2.52
+     - 2.60
+     - 4.02
+     - 4.92
+   * - C's NMOS mirrors and legs
+     - 2.78
+     - 2.25
+     - 2.23
+     - 3.59
+     - 4.32
+   * - A's or C's input pair, bias
+     - 2.75 to 2.84
+     - 2.71 to 2.75
+     - 2.39 to 2.59
+     - 4.29 to 4.37
+     - 5.27 to 5.43
+   * - core M, core B0, gm_C's second set
+     - 2.74
+     -
+     -
+     -
+     -
+   * - A's device a, device c, device b
+     - 1.94, 1.81, 2.81
+     - 1.99, 1.82, 2.73
+     -
+     -
+     -
+   * - C's device a, device c, device b
+     - 2.50, 2.27, 2.61
+     -
+     -
+     -
+     -
+
+So on the transistors the gain cells of cores A and C come first, and within them the squarer's diode a and its copy c. Their mismatch moves the side's standing current 2 I_Y, whose difference reaches the outputs like a leg offset. They are the smallest devices on the signal path (2.6 by 1.5 um, 3.5 mV of threshold sigma each). The PMOS mirrors and legs come second, with either sign, and the NMOS ones third, larger at ff_cold. The input pairs, the bias devices, core M and core B0 make no second harmonic, as the plan has it for B and C. The plan's behavioural reading, which put gm_A's and gm_C's legs first and the gain cells second, is corrected by this table, and the output offset is still the wrong measure, because the cells and the legs add to it with their own signs.
+
+Over the ten samples of each corner in the same run, HD2 read 1.70% rms at tt, 2.74% at ss_cold and 4.07% at ff_cold (six samples that ran there), against a THD of 0.34, 0.62 and 0.58% without mismatch. For -40 dB in every sample at three sigma HD2 must stay below about 0.95% at tt and 0.8% at the cold corners, so the terms above must fall by about 5 at tt, 10 at ss_cold and 15 at ff_cold. The cold corners are worse because the constant-gm bias lowers the pair's overdrive there, which raises k3 (one core's HD3 at a fixed I_X reads 1.33% at tt, 2.40% at ss_cold and 2.05% at ff_cold, ota bench, extracted core).
+
+The drift with the code frozen was taken in the same way in typical sample 3, which read 1.818 MHz at -40 C. The table gives f3dB at -40 C and 3.0 V against f3dB at 27 C with the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed in
+     - -40 C against 27 C
+   * - nothing
+     - 0.939
+   * - core M
+     - 0.975
+   * - core M's squarers and reference
+     - 0.961
+   * - core M's bias (tail, fold sinks, I_X mirror)
+     - 0.953
+   * - core M's PMOS, NMOS or pair
+     - 0.939 to 0.942
+   * - core A
+     - 0.952
+   * - core C, gm_C's second set
+     - 0.946, 0.943
+
+Without mismatch the ratio is 0.977. So the drift over mismatch is core M's own: its squarers, whose temperature compensation is the difference of two large terms, and the bias devices that set its cell's operating point. The offsets of core A add a smaller part by moving core M's operating point in the filter.
+
+The comparator's offset on the C_M plates was measured with its own bench (``benches/comp_offset.sp``: the comparator on two plates of the C_M size, preset through 1 kOhm and released 20 ns before the strobe, the trip point found by bisection to 10 uV). Over 16 seeds it read 1.56 mV sigma at tt and 1.33 mV at ss_cold, worst 3.3 mV, about a third of a code sigma (``signoff sim`` of that bench with 16 samples, schematic). Most of it is the input pair: its threshold gives 0.94 mV, and the kit draws one length error of 3 nm a device whatever its area, which on a 0.75 um gate gives another 0.85 mV. The latch adds 0.47 mV. The kickback at the strobe and the pair's load on the plates change the trip point by less than 0.03 mV. The earlier reading that the comparator moved the found code by up to four codes was wrong: the shifts it measured, 1.3 to 1.5% of f3dB, are about one code, as a third of a code sigma gives in some samples. The pair is now 192 by 1.5 um a side (288 um2), which read 0.78 mV sigma at tt and 0.66 mV at ss_cold on the same seeds, and C_M is 89.5 um a side, because the larger pair adds 0.28 pF to each plate. A row holds the offset at the plan's 1.5 mV sigma.
+
+Three attempts were then made on the second harmonic, each run on the same five samples with the same forced code and the same draws (deck as above, extracted core with the named devices resized), and the core bench at the four corners. The figures are HD2 (%) of samples tt 6, tt 1, tt 5, ss_cold 1 and ff_cold 1, then the core's excess phase at ss_hot and what else moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - HD2 of the five samples
+     - Excess phase at ss_hot, other figures
+   * - none
+     - 2.74, 2.74, 2.41, 4.34, 5.39
+     - 2.34 degrees
+   * - 1: squarers a, b, c and the reference twice as long, for half the offset current of their standing term
+     - 1.56, 1.43, 1.32, 2.30, 2.87
+     - 3.05 degrees against 2.5; VREF of the squarers 2.77 V at 3.0 V VDDA (2.42 V before); gm up 7%; the frozen code at tt read +2.9% at -40 C and -7.4% at 125 C against -2.3% and -1.8%, so the body-effect compensation would need a new width of device b
+   * - 2: input pair twice as long with twice the tail and fold-sink current, for twice the pair's overdrive
+     - 2.12, 2.48, 1.90, 3.77, 5.39 (at a gm 16% lower, so the search would take a higher code)
+     - 2.51 degrees; HD3 of one core 1.70% at ss_cold (2.40%); 40 to 68 uA more a core
+   * - 3: an ideal differential current at node X that nulls the output offset with the input at zero, the reach of a start-up trim
+     - 0.59, 1.19, 0.71, 1.83, 2.53
+     - none; the trim currents were -1.74 to +1.40 uA
+
+Attempt 1 halves the cell's term but breaks the excess-phase row and the drift rows, and the squarers' reference leaves 0.2 V of headroom at 3.0 V, so it was not kept. Attempt 2 gains little, because the pair is not where the second harmonic comes from, and it breaks the excess-phase row. Attempt 3 gains 2 to 4.6 times with no change to the core, and it would also null the output offset. None of them reaches the factor of 5 to 15 above on its own, and the two that do not need a new architecture each break a met row. The offset current of a squarer or a mirror is its threshold sigma times its gm, so at a fixed excess phase (its capacitance over its gm) and a fixed current it falls only with length, which the squarers' headroom at 3.0 V and the excess-phase row bound. A start-up trim of the offset at node X, in both cores' share, is the lever left; it is a new loop, with a DAC, a comparator on node X, switches that hold core A's input at VCM, and a second search in gc_cal, and it needs its own review before it is built. The core was not changed, thd_mismatch and drift_mismatch_low stay pending with these figures, and the mean shift of the cutoff over mismatch stays as it is.
+
 Excess phase of the drawn core
 ------------------------------
 

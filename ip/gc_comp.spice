@@ -12,8 +12,8 @@ xmp0 tail go_n VDDA VDDA sg13_hv_pmos w=3u l=1u ; modest current keeps the pair 
 * The pair's wells sit on VDDA, not on the tail: a well on the tail is a large junction on a
 * node that only the clamp below defines while disabled, and with it the filter's frozen-code
 * operating point at -40 C and 3.6 V failed in some mismatch samples.
-xmp1 xp INP tail VDDA sg13_hv_pmos w=96u l=0.75u ng=16 ; 72 um2 each, near weak inversion for gain before the latch
-xmp2 xn INN tail VDDA sg13_hv_pmos w=96u l=0.75u ng=16 ; same as xmp1
+xmp1 xp INP tail VDDA sg13_hv_pmos w=192u l=1.5u ng=32 ; 288 um2 each, near weak inversion for gain before the latch, 0.8 mV sigma
+xmp2 xn INN tail VDDA sg13_hv_pmos w=192u l=1.5u ng=32 ; same as xmp1
 
 * hold the tail at VSS while disabled
 * A floating tail left the whole circuit's operating point without a solution at ss, -40 C.
