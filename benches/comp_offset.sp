@@ -10,8 +10,8 @@ VEN en 0 {vdd}
 VCLK clk 0 pwl(0 0 60n 0 60.5n {vdd})
 
 * C_M plates with their wiring
-XCMP cmp 0 cap_cmim w=89.5u l=89.5u
-XCMN cmn 0 cap_cmim w=89.5u l=89.5u
+XCMP cmp 0 cap_cmim w=90.2u l=90.2u
+XCMN cmn 0 cap_cmim w=90.2u l=90.2u
 CWCP cmp 0 30f
 CWCN cmn 0 30f
 

@@ -343,7 +343,7 @@ The drift with the code frozen was taken in the same way in typical sample 3, wh
 
 Without mismatch the ratio is 0.977. So the drift over mismatch is core M's own: its squarers, whose temperature compensation is the difference of two large terms, and the bias devices that set its cell's operating point. The offsets of core A add a smaller part by moving core M's operating point in the filter.
 
-The comparator's offset on the C_M plates was measured with its own bench (``benches/comp_offset.sp``: the comparator on two plates of the C_M size, preset through 1 kOhm and released 20 ns before the strobe, the trip point found by bisection to 10 uV). Over 16 seeds it read 1.56 mV sigma at tt and 1.33 mV at ss_cold, worst 3.3 mV, about a third of a code sigma (``signoff sim`` of that bench with 16 samples, schematic). Most of it is the input pair: its threshold gives 0.94 mV, and the kit draws one length error of 3 nm a device whatever its area, which on a 0.75 um gate gives another 0.85 mV. The latch adds 0.47 mV. The kickback at the strobe and the pair's load on the plates change the trip point by less than 0.03 mV. The earlier reading that the comparator moved the found code by up to four codes was wrong: the shifts it measured, 1.3 to 1.5% of f3dB, are about one code, as a third of a code sigma gives in some samples. The pair is now 192 by 1.5 um a side (288 um2), which read 0.78 mV sigma at tt and 0.66 mV at ss_cold on the same seeds, and C_M is 89.5 um a side, because the larger pair adds 0.28 pF to each plate. A row holds the offset at the plan's 1.5 mV sigma.
+The comparator's offset on the C_M plates was measured with its own bench (``benches/comp_offset.sp``: the comparator on two plates of the C_M size, preset through 1 kOhm and released 20 ns before the strobe, the trip point found by bisection to 10 uV). Over 16 seeds it read 1.56 mV sigma at tt and 1.33 mV at ss_cold, worst 3.3 mV, about a third of a code sigma (``signoff sim`` of that bench with 16 samples, schematic). Most of it is the input pair: its threshold gives 0.94 mV, and the kit draws one length error of 3 nm a device whatever its area, which on a 0.75 um gate gives another 0.85 mV. The latch adds 0.47 mV. The kickback at the strobe and the pair's load on the plates change the trip point by less than 0.03 mV. The earlier reading that the comparator moved the found code by up to four codes was wrong: the shifts it measured, 1.3 to 1.5% of f3dB, are about one code, as a third of a code sigma gives in some samples. The pair was first made 192 by 1.5 um a side (288 um2), which read 0.78 mV sigma at tt and 0.66 mV at ss_cold on the same seeds. In the whole run that followed (``signoff run signoff/lpf.toml``, extracted core) it brought back the frozen-code operating-point failure: typical samples 1 and 3 and ss_cold sample 2 stopped in ngspice's transient operating point at -40 C (and at 27 C in sample 1), as the disabled comparator's tail had done before its wells were moved, because the wider pair doubles the junctions on that node. Decks of the same operating points from those samples' run folders converged with the earlier pair and with a pair of the same width made longer. The pair is now 96 by 1.5 um a side (144 um2), with the earlier width and junctions, and it read 1.07 mV sigma at tt, 0.94 mV at ss_cold and 1.11 mV at ff_cold over 16 seeds (``signoff sim signoff/lpf.toml comp comp_offset``, schematic), and decided in 3.75 to 7.68 ns. C_M is 90.2 um a side, because the longer pair adds 85 fF to each plate. A row holds the offset at the plan's 1.5 mV sigma.
 
 Three attempts were then made on the second harmonic, each run on the same five samples with the same forced code and the same draws (deck as above, extracted core with the named devices resized), and the core bench at the four corners. The figures are HD2 (%) of samples tt 6, tt 1, tt 5, ss_cold 1 and ff_cold 1, then the core's excess phase at ss_hot and what else moved.
 
@@ -366,7 +366,7 @@ Three attempts were then made on the second harmonic, each run on the same five 
      - 0.59, 1.19, 0.71, 1.83, 2.53
      - none; the trim currents were -1.74 to +1.40 uA
 
-Attempt 1 halves the cell's term but breaks the excess-phase row and the drift rows, and the squarers' reference leaves 0.2 V of headroom at 3.0 V, so it was not kept. Attempt 2 gains little, because the pair is not where the second harmonic comes from, and it breaks the excess-phase row. Attempt 3 gains 2 to 4.6 times with no change to the core, and it would also null the output offset. None of them reaches the factor of 5 to 15 above on its own, and the two that do not need a new architecture each break a met row. The offset current of a squarer or a mirror is its threshold sigma times its gm, so at a fixed excess phase (its capacitance over its gm) and a fixed current it falls only with length, which the squarers' headroom at 3.0 V and the excess-phase row bound. A start-up trim of the offset at node X, in both cores' share, is the lever left; it is a new loop, with a DAC, a comparator on node X, switches that hold core A's input at VCM, and a second search in gc_cal, and it needs its own review before it is built. The core was not changed, thd_mismatch and drift_mismatch_low stay pending with these figures, and the mean shift of the cutoff over mismatch stays as it is.
+Attempt 1 halves the cell's term but breaks the excess-phase row and the drift rows, and the squarers' reference leaves 0.2 V of headroom at 3.0 V, so it was not kept. Attempt 2 gains little, because the pair is not where the second harmonic comes from, and it breaks the excess-phase row. Attempt 3 gains 2 to 4.6 times with no change to the core, and it would also null the output offset. None of them reaches the factor of 5 to 15 above on its own, and the two that do not need a new architecture each break a met row. The offset current of a squarer or a mirror is its threshold sigma times its gm, so at a fixed excess phase (its capacitance over its gm) and a fixed current it falls only with length, which the squarers' headroom at 3.0 V and the excess-phase row bound. A start-up trim at node X is the lever left. It is a new loop, with a DAC, a comparator on the output, switches that hold core A's input at VCM and a second search in gc_cal. Its review (design review, rows 30 to 35) showed that nulling the output offset is the wrong target, because it turns the input pairs' offsets, which make no second harmonic, into a leg-type offset, and that its range and its timing need more work, so it is not built in this form; the curvature of the DC transfer, taken from two more divider taps, is the target that the review proposes. The core was not changed, thd_mismatch and drift_mismatch_low stay pending with these figures, and the mean shift of the cutoff over mismatch stays as it is.
 
 Excess phase of the drawn core
 ------------------------------
@@ -525,7 +525,7 @@ In a run of the previous version with VDDA ramped from 0 to 3.3 V over 30 us and
 
 gc_ready now compares a tap of VDDA with VCM in a PMOS pair. The tap is 9/28 of VDDA while the supply is low and 12/31 once it is good, so RDY rises at 2.80 V and falls at 2.33 V by design, and the low falling level keeps RDY up at 3.0 V with VCM near the top of its window. The string is 31 equal rppd units of 170 kOhm (0.63 uA at 3.3 V), cut by EN. A 0.48 pF capacitor from VDDA to the tap cancels the lag that the units' own capacitance gives on a ramp (about 0.12 V at 0.1 V/us without it). The pair's output reads a low supply unless the pair's own current pulls it up, and it is also cleared while the window's upper check reads above, because charge left after a short loss of VDDA otherwise let RDY rise at 1.19 V at ss_cold. On a 30 us ramp RDY rose at 2.796 to 2.813 V and fell at 2.251 to 2.271 V over the four corners, and gc_ready drew at most 2.53 uA while ready (``signoff sim signoff/lpf.toml ready``, schematic). With VDDA ramped over 30 us the lpf bench found code 24 and 1.99578 MHz, and the output settled 13.8 us after VDDA reached 3.0 V (``--at vdda_ramp=30e-6``, tt, extracted core). With VREF rising as 1.2 V (1 - exp(-t / 10 us)) it found code 23 and 1.967 MHz, DONE came 27.8 us after EN, and the output settled 10.8 us after VREF reached 1.0 V. Two ready rows hold the levels at every corner, and four lpf rows the f3dB and the start-up time of both cases at tt.
 
-The string keeps charging for some microseconds after EN falls, so gc_ready's current 2 to 3 us after EN falls rose from about 1 nA to 212 to 277 nA (43 nA after 9 us); no row covers that current. The ready bench has no mismatch run, and the level check's offset was not simulated.
+With VDDA 3 us late and rising over 0.2 us, the lpf run at ff_cold stopped on too small a step at 3.54 us as VDDA rose (``signoff sim signoff/lpf.toml lpf --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, which runs the late cases at every corner, not only at tt as their rows do); tt, ss_hot and ss_cold found the codes of their runs on time. The same deck saving every node and ending at 4.5 us passed that point, so the cause was not found, and the case is listed with the crossings. The string keeps charging for some microseconds after EN falls, so gc_ready's current 2 to 3 us after EN falls rose from about 1 nA to 212 to 277 nA (43 nA after 9 us); no row covers that current. The ready bench has no mismatch run, and the level check's offset was not simulated.
 
 Measurement library reading garbled tables
 ------------------------------------------

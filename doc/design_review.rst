@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, rows 21 to 23 from the measurements of that reading, and rows 24 to 29 from a reading of the filter with its core drawn. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, rows 21 to 23 from the measurements of that reading, rows 24 to 29 from a reading of the filter with its core drawn, and rows 30 to 35 from the review of a proposed start-up offset trim at node X, which is not built. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
    * - 22
      - Five of eight typical samples missed -40 dB of THD; the second harmonic grows with the output offset through the core's third-order term, and partly with each core's own imbalance.
      - major
-     - Not met. Three attempts on the core are recorded; the offset is spread over every device group of the core, and a trim of the cores' offsets needs a second calibration loop that the plan has none of. Seven of ten samples read above -40 dB (worst -31.1 dB; ``signoff run signoff/lpf.toml``, extracted core).
+     - Not met. The attribution of row 29 replaces the earlier reading that the offset is spread over every device group. Three earlier attempts on the core and three of row 29 are recorded; a start-up offset trim at node X is the lever left.
      - thd_mismatch (pending); the datasheet gives the output offset over the samples.
    * - 23
      - The 6-bit search quantizes gm in steps of 1.26% at tt, about 0.36% sigma of the spread.
@@ -152,3 +152,40 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - minor
      - Exact column counts, a header only as wr_vecnames writes it, an error on any value that is not finite and on a second array on a node.
      - ``tests/test_gcmeas.py`` and ``tests/test_model.py``.
+   * - 29
+     - The plan's first reading of the THD over mismatch summed 1.5 k3 u A core by core and budgeted on the output offset, which would have put area into devices that make no second harmonic.
+     - major
+     - HD2 was attributed per core and device group on the transistors with every other draw kept (design notes, Second harmonic and drift over mismatch, attributed). The gain cells of cores A and C come first (the squarer diode and its copy), then the PMOS and the NMOS legs; the input pairs, the bias devices and cores B0 and M make none. HD2 over ten samples reads 1.70% rms at tt, 2.74% at ss_cold and 4.07% at ff_cold. Squarers twice as long halve it but read 3.05 degrees of excess phase; an ideal offset trim at node X lowers it 2 to 4.6 times. Not met: a start-up trim is the lever left, and it needs its own review.
+     - thd_mismatch and thd_mismatch_corners (pending); the attribution tables in the design notes.
+   * - 30
+     - The proposed trim nulls the filter's DC output offset with the input at VCM. A sample whose only offset is a 20 mV difference between the input pairs of A and C makes no second harmonic untrimmed, and the trim would turn it into a leg-type offset of -1.06 uA at node X, about 1.16% HD2 (-38.7 dB).
+     - critical
+     - Not built. Null the filter's DC curvature instead, V_Y(+V) + V_Y(-V) - 2 V_Y(0) with about 75 mV from two new divider taps, which also cancels the trim comparator's offset, or trim inside cores A and C. On the transistors the pairs' offsets moved the output offset by about 2 mV in the attributed samples, so the case is rarer than the plan's reading, but it is not excluded.
+     - Runs with only a pair, only a cell and only a leg offset of 20 mV, where the trimmed THD must never be worse; ten samples at tt with THD per sample.
+   * - 31
+     - Even the ideal trim current left three of the five worst samples above -40 dB (0.59 to 2.53% HD2), and the samples that pass untrimmed were not run with it.
+     - major
+     - Not built. The trim is judged on ten samples at tt, ss_cold and ff_cold before it is adopted.
+     - That run, with THD and the trim code per sample.
+   * - 32
+     - A range of plus or minus 2.5 uA covers about 2.4 sigma of the current that nulls the offset (21 mV sigma at 20 mV a uA), so about 1.7% of parts would saturate it, and the measured range came from five samples picked by their distortion.
+     - major
+     - Not built. Size the range from 30 samples a corner and at least 4 sigma.
+     - Mismatch runs that print the trim code and fail at either end of the range.
+   * - 33
+     - Deciding one trim bit at each trial code of the master search measures the offset at the wrong gm (11% low for bit 3 at ff_cold with a final code of 14), which leaves up to about 3.8 LSB.
+     - minor
+     - Not built. A redundant search whose last step runs at the final code, about 1.9 us more.
+     - Residual output offset after calibration at tt and ff_cold, within one LSB.
+   * - 34
+     - An unchopped trim comparator with 1.5 mV sigma is about one LSB of the trim.
+     - minor
+     - Not built. Swap its inputs between two decisions or auto-zero it; the curvature target of row 30 cancels it as well.
+     - A run with a planted 4.5 mV comparator offset.
+   * - 35
+     - A sign-magnitude trim DAC under a plain successive-approximation rule ends at the wrong end of the range for a negative target.
+     - minor
+     - Not built. Offset-binary coding, or decisions inverted after a negative sign bit.
+     - The logic bench with a negative and a positive target.
+
+The same review found sound: the swap of core M into the gm_B place (the gm_B and gm_Cd offsets enter node X, so the trim sees the same with either core), the settling of one bit (0.56 us at worst), the noise of the DAC and of the input switches (under 1 uV on 285 uVrms), the DAC tracking the bias reference over temperature, the isolation of the input during calibration, the headroom and the supply current (about 840 uA).

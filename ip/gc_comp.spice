@@ -11,9 +11,10 @@ xmng2 gate_mid EN VSS VSS sg13_hv_nmos w=2u l=0.45u ; drives the tail and reset 
 xmp0 tail go_n VDDA VDDA sg13_hv_pmos w=3u l=1u ; modest current keeps the pair near weak inversion, 5 ns at ss -40 C
 * The pair's wells sit on VDDA, not on the tail: a well on the tail is a large junction on a
 * node that only the clamp below defines while disabled, and with it the filter's frozen-code
-* operating point at -40 C and 3.6 V failed in some mismatch samples.
-xmp1 xp INP tail VDDA sg13_hv_pmos w=192u l=1.5u ng=32 ; 288 um2 each, near weak inversion for gain before the latch, 0.8 mV sigma
-xmp2 xn INN tail VDDA sg13_hv_pmos w=192u l=1.5u ng=32 ; same as xmp1
+* operating point at -40 C and 3.6 V failed in some mismatch samples. A pair twice as wide
+* brought that failure back, so the pair is longer, not wider.
+xmp1 xp INP tail VDDA sg13_hv_pmos w=96u l=1.5u ng=16 ; 144 um2 each, near weak inversion for gain before the latch, long against the kit's length draw
+xmp2 xn INN tail VDDA sg13_hv_pmos w=96u l=1.5u ng=16 ; same as xmp1
 
 * hold the tail at VSS while disabled
 * A floating tail left the whole circuit's operating point without a solution at ss, -40 C.

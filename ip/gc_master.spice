@@ -13,10 +13,10 @@ XSW VDDA VSS EN PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP 
 * common mode on the core side of the output chopper, so its offset current is chopped too
 XCM VDDA VSS CALON MOP MON VCM ICM gc_cmfb
 
-* C_M, 12.0 pF a side: the plan's 13.3 pF less 8% to absorb the typical shift of the filter
-* against the master, less the comparator's 0.38 pF input on each plate
-XCMP CMP VSS cap_cmim w=89.5u l=89.5u
-XCMN CMN VSS cap_cmim w=89.5u l=89.5u
+* C_M, 12.2 pF a side: the plan's 13.3 pF less 8% to absorb the typical shift of the filter
+* against the master, less the comparator's 0.19 pF input on each plate
+XCMP CMP VSS cap_cmim w=90.2u l=90.2u
+XCMN CMN VSS cap_cmim w=90.2u l=90.2u
 
 * sign of CMP - CMN at the end of the integration
 XCP VDDA VSS CALON STROBE CMP CMN CMPOUT gc_comp

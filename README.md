@@ -72,7 +72,7 @@ make typical    # builds the logic and the Python environment, then runs the fil
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only), merges its parallel fingers, and runs the lpf and tuning benches at the typical corner. `make model` fits the Verilog-A model at every corner from its own block runs and compares its f3dB at code 32 with a whole-filter AC run of the transistors. `make tuning` sweeps all 64 codes on the model at every corner with transistor spot checks at eight codes, and writes `doc/model_tuning_table.rst` and `doc/img/model_tuning.png`; it is not part of CI. `make plots` redraws the datasheet curves from the run folders of the last `make signoff`.
+`make typical` enables the circuit at 0.5 us, calibrates it with a 100 mV differential DC input, applies a 150 mV peak 100 kHz tone from 20 us, and prints the code, the -3 dB frequency (from an AC run at the found code in the same session), the THD and the other figures of the lpf bench. `make corners` runs the same at every corner of the specification, then two fixed-seed mismatch samples at the typical corner. `make layout` draws gc_ota with Magic, runs the project's scripts for the kit's LU.b and wide-metal spacing rules on it, and runs signoff's DRC and LVS. `make extract` extracts it (capacitance only), merges its parallel fingers, and runs the lpf and tuning benches at the typical corner. `make model` fits the Verilog-A model at every corner from its own block runs and compares its f3dB at code 32 with a whole-filter AC run of the transistors. `make tuning` sweeps all 64 codes on the model at every corner with transistor spot checks at eight codes, and writes `doc/model_tuning_table.rst` and `doc/img/model_tuning.png`; it is not part of CI. `make montecarlo` runs the lpf bench at the typical corner on 30 mismatch samples of a seed that CI does not use (`MC_SEED` in the Makefile) and writes every sample's figures, failures included, with their mean, sigma and worst into `doc/montecarlo_table.rst`; it is not part of CI and takes about an hour on eight cores. `make plots` redraws the datasheet curves from the run folders of the last `make signoff`.
 
 ## Files
 
@@ -84,7 +84,7 @@ make test       # unit tests, then signoff run on every configuration in signoff
 | `model/` | the Verilog-A model of the filter (`gc_lpf.va`), its fit and comparison bench, and the tuning sweep |
 | `flow/` | the script that takes gc_cal through the kit's OpenROAD flow |
 | `benches/` | ngspice decks and the scripts that take their figures |
-| `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the finger merge of the extracted core (`merge_fingers.py`), the divider generator and the plot scripts |
+| `tools/` | measurements (`gcmeas.py`), the kit-rule scripts (`kitrules.py`), the finger merge of the extracted core (`merge_fingers.py`), the mismatch yield table (`montecarlo_table.py`), the divider generator and the plot scripts |
 | `signoff/` | the configurations (`lpf.toml` for the filter, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | unit tests, test cases, the logic benches (`tests/logic/`) and planted faults |
