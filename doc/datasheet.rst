@@ -64,7 +64,7 @@ If your ADC resets its sampling capacitors between samples, each output sees fs 
 Characteristics
 ---------------
 
-The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 3.0 V, 125 C), ss_cold (slow MOS, 3.0 V, -40 C) and ff_cold (fast MOS, 3.6 V, -40 C), each with its passives' corner. Every figure comes from ``signoff run signoff/lpf.toml`` or ``signoff run signoff/ota.toml`` of this version, or from ``signoff sim`` of the bench named, with the view given.
+The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 3.0 V, 125 C), ss_cold (slow MOS, 3.0 V, -40 C) and ff_cold (fast MOS, 3.6 V, -40 C), each with its passives' corner. Every figure comes from ``signoff run signoff/lpf.toml`` or ``signoff run signoff/ota.toml`` of this version, or from ``signoff sim`` of the bench named, with the view given. The tuning line comes from the run of the version just before the comparator's input pair was lengthened, which changed only gc_comp and C_M.
 
 .. list-table::
    :header-rows: 1
@@ -84,24 +84,24 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 0 to 63
      - lpf, extracted core
    * - -3 dB frequency after calibration (MHz)
-     - 1.996
+     - 1.997
      - 1.996
      - 2.019
      - 1.959
      - 1.9 to 2.1
      - lpf, extracted core
    * - f3dB with the code frozen over -40 to 125 C and 3.0 to 3.6 V (MHz)
-     - 1.950 to 1.959
+     - 1.950 to 1.960
      - 1.991 to 2.019
-     - 1.991 to 2.019
-     - 1.953 to 1.973
+     - 1.991 to 2.021
+     - 1.954 to 1.973
      - 1.9 to 2.1
      - lpf, extracted core
    * - Enable to calibrated and settled (us)
-     - 16.50
-     - 16.70
-     - 17.18
-     - 16.28
+     - 16.53
+     - 16.73
+     - 17.23
+     - 16.45
      - 20
      - lpf, extracted core
    * - THD, 150 mV peak differential at 100 kHz (dB)
@@ -119,14 +119,14 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 300 at tt
      - lpf, extracted core
    * - VDDA current after calibration (mA)
-     - 0.825
-     - 0.986
-     - 0.598
-     - 0.763
+     - 0.826
+     - 0.987
+     - 0.599
+     - 0.764
      - 1.2 at tt
      - lpf, extracted core
    * - f3dB against code, worst deviation from a line (%)
-     - 0.54
+     - 0.56
      -
      -
      -
@@ -147,10 +147,10 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 2.5
      - ota, extracted core
    * - Comparator decision at 1 mV (ns)
-     - 4.21
-     - 6.28
-     - 4.43
-     - 3.04
+     - 5.17
+     - 7.68
+     - 5.42
+     - 3.75
      - 20
      - comp, schematic
    * - DAC settling to half an LSB after a code step (ns)
@@ -268,7 +268,7 @@ Curves
 Over mismatch
 -------------
 
-Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version, extracted core in every gm place, every block with the kit's mismatch models) gave these figures. Ten samples fix sigma only to about 25%, and the same seeds on earlier netlists read 0.96% to 1.77%, so the spread is met over these seeds with little margin. A DC-coupled sensor path must allow for the output offset.
+Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version in a fresh clone, extracted core in every gm place, every block with the kit's mismatch models) gave these figures. Ten samples fix sigma only to about 25%. A DC-coupled sensor path must allow for the output offset.
 
 .. list-table::
    :header-rows: 1
@@ -279,34 +279,42 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf
      - Worst
      - Limit
    * - -3 dB frequency after calibration
-     - 1.979 MHz
-     - 1.18%
-     - 1.935 MHz
+     - 1.980 MHz
+     - 0.72%
+     - 1.956 MHz
      - 1.2% sigma/mean
    * - THD, 150 mV peak differential at 100 kHz
      -
      -
-     - -31.1 dB (seven of ten above -40 dB)
+     - -30.0 dB (four of ten above -40 dB)
      - -40 dB (project row)
    * - Output DC offset, differential
-     - +8.7 mV
-     - 21.3 mV
-     - -38.4 mV
+     - -9.7 mV
+     - 19.1 mV
+     - -41.5 mV
      -
+   * - Output noise, 1 kHz to 10 MHz
+     - 284.3 uVrms
+     - 14.3 uVrms
+     - 312.8 uVrms (one of ten above 300)
+     - 300 uVrms (project row)
    * - f3dB with the code frozen, -40 to 125 C, 3.0 to 3.6 V
      -
      -
-     - 1.818 MHz at -40 C (five of ten below 1.9 MHz)
+     - 1.895 MHz at -40 C (one of ten below 1.9 MHz)
      - 1.9 to 2.1 MHz (project rows)
 
-The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, and from the comparator's offset. The same offsets, acting on that third-order term, give the second harmonic that dominates THD over mismatch. The frozen-code cutoff moves more over temperature in a mismatched part than at the corners, because the squarer's temperature compensation rests on the width of one device against the others: calibrate again (take EN low, then high; the filter is off while EN is low and its cutoff follows the search until DONE, about 16 us later) after the die temperature has moved by tens of kelvin since the last calibration. The figures above come from a calibration at 27 C and runs at -40 and 125 C; a finer bound on the temperature step was not simulated.
+A run of 30 samples on a seed that CI does not use (``make montecarlo``) was stopped after 11 samples had reached their frozen-code runs. Of those, 8 gave every figure: THD -50.8 to -37.7 dB (one above -40 dB), noise 276.2 to 304.2 uVrms (two above 300) and f3dB 1.967 to 2.018 MHz; the other 3 stopped at the frozen-code operating point at -40 C and 3.6 V in the simulator. Its table is not written yet.
+
+The cutoff follows gm_B (gm_Cfb / gm_Cd) / C2, where gm_B is the calibrated master core. Its spread comes from the master's gm in the filter against its gm during the search, which the offsets of the other cores move through the core's third-order term, from the 6-bit quantization and from the comparator's offset (about 0.2 of a code sigma). The second harmonic that dominates THD over mismatch comes mostly from the gain cells of the first and third transconductors, whose squarer devices set each side's standing current, and then from their mirror legs. The frozen-code cutoff moves more over temperature in a mismatched part than at the corners, because the master core's squarer temperature compensation is a difference of two large terms: calibrate again (take EN low, then high; the filter is off while EN is low and its cutoff follows the search until DONE, about 16 us later) after the die temperature has moved by tens of kelvin since the last calibration. The figures above come from a calibration at 27 C and runs at -40 and 125 C; a finer bound on the temperature step was not simulated.
 
 Limitations
 -----------
 
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
-- THD over mismatch misses -40 dB in seven of the ten typical samples (above).
-- With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.818 MHz at -40 C in one typical sample); calibrate again after such a change.
+- THD over mismatch misses -40 dB in four of the ten typical samples and in both samples at ss_cold and ff_cold, and the noise of one typical sample exceeds 300 uVrms (above).
+- In some mismatch samples the simulator cannot find the forced-code operating point at -40 C (ff_cold sample 1 of CI's run, and three of eleven samples on another seed at -40 C and 3.6 V), so those samples give no figure.
+- With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.895 MHz at -40 C in one typical sample); calibrate again after such a change.
 - At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (lpf bench, ``signoff sim benches/crossings.toml``, extracted core; design notes, Crossings).
 - The second, programmable cutoff range is not defined yet.

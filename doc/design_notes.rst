@@ -366,7 +366,7 @@ Three attempts were then made on the second harmonic, each run on the same five 
      - 0.59, 1.19, 0.71, 1.83, 2.53
      - none; the trim currents were -1.74 to +1.40 uA
 
-Attempt 1 halves the cell's term but breaks the excess-phase row and the drift rows, and the squarers' reference leaves 0.2 V of headroom at 3.0 V, so it was not kept. Attempt 2 gains little, because the pair is not where the second harmonic comes from, and it breaks the excess-phase row. Attempt 3 gains 2 to 4.6 times with no change to the core, and it would also null the output offset. None of them reaches the factor of 5 to 15 above on its own, and the two that do not need a new architecture each break a met row. The offset current of a squarer or a mirror is its threshold sigma times its gm, so at a fixed excess phase (its capacitance over its gm) and a fixed current it falls only with length, which the squarers' headroom at 3.0 V and the excess-phase row bound. A start-up trim at node X is the lever left. It is a new loop, with a DAC, a comparator on the output, switches that hold core A's input at VCM and a second search in gc_cal. Its review (design review, rows 30 to 35) showed that nulling the output offset is the wrong target, because it turns the input pairs' offsets, which make no second harmonic, into a leg-type offset, and that its range and its timing need more work, so it is not built in this form; the curvature of the DC transfer, taken from two more divider taps, is the target that the review proposes. The core was not changed, thd_mismatch and drift_mismatch_low stay pending with these figures, and the mean shift of the cutoff over mismatch stays as it is.
+Attempt 1 halves the cell's term but breaks the excess-phase row and the drift rows, and the squarers' reference leaves 0.2 V of headroom at 3.0 V, so it was not kept. Attempt 2 gains little, because the pair is not where the second harmonic comes from, and it breaks the excess-phase row. Attempt 3 gains 2 to 4.6 times with no change to the core, and it would also null the output offset. None of them reaches the factor of 5 to 15 above on its own, and the two that do not need a new architecture each break a met row. The offset current of a squarer or a mirror is its threshold sigma times its gm, so at a fixed excess phase (its capacitance over its gm) and a fixed current it falls only with length, which the squarers' headroom at 3.0 V and the excess-phase row bound. A start-up trim at node X is the lever left. It is a new loop, with a DAC, a comparator on the output, switches that hold core A's input at VCM and a second search in gc_cal. Its review (design review, rows 30 to 35) showed that nulling the output offset is the wrong target, because it turns the input pairs' offsets, which make no second harmonic, into a leg-type offset, and that its range and its timing need more work, so it is not built in this form; the curvature of the DC transfer, taken from two more divider taps, is the target that the review proposes. The core was not changed, thd_mismatch and drift_mismatch_low stay pending with these figures, and the mean shift of the cutoff over mismatch stays as it is. In CI's run of this version (``signoff run signoff/lpf.toml`` in a fresh clone, extracted core) the samples' mean sat 0.8% below the nominal run at tt (ten samples), 0.7% at ss_hot and at ss_cold (two samples each) and 0.9% at ff_cold (the one sample that ran).
 
 Excess phase of the drawn core
 ------------------------------

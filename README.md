@@ -23,34 +23,38 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-The figures below come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` of this version, at the corners of the specification. In the filter's configuration every gm place holds the drawn core gc_ota as extracted (wiring capacitance, each set of parallel fingers merged into one device by `tools/merge_fingers.py`); every other block is its schematic. The ota rows are given from both configurations: lpf.toml runs the merged netlist, ota.toml Magic's own. The limits are the specification's.
+The lpf rows below come from `signoff run signoff/lpf.toml` of this version in a fresh clone (CI's run), the other rows from `signoff run signoff/lpf.toml` in the checkout on the version before the comparator's pair was lengthened, which changed only gc_comp and C_M, and the comparator rows from `signoff sim signoff/lpf.toml comp comp_offset` of this version. In the filter's configuration every gm place holds the drawn core gc_ota as extracted (wiring capacitance, each set of parallel fingers merged into one device by `tools/merge_fingers.py`); every other block is its schematic. The ota rows are given from both configurations: lpf.toml runs the merged netlist, ota.toml Magic's own. The limits are the specification's.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, view |
 |---|---|---|---|---|---|---|
 | Code found | 24 | 42 | 42 | 10 | 0 to 63 | lpf, extracted core |
-| -3 dB frequency after calibration (MHz) | 1.996 | 1.996 | 2.019 | 1.959 | 1.9 to 2.1 | lpf, extracted core |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.959 | 1.991 to 2.019 | 1.991 to 2.019 | 1.953 to 1.973 | 1.9 to 2.1 | lpf, extracted core |
-| Enable to calibrated and settled (us) | 16.50 | 16.70 | 17.18 | 16.28 | 20 | lpf, extracted core |
+| -3 dB frequency after calibration (MHz) | 1.997 | 1.996 | 2.019 | 1.959 | 1.9 to 2.1 | lpf, extracted core |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.960 | 1.991 to 2.019 | 1.991 to 2.021 | 1.954 to 1.973 | 1.9 to 2.1 | lpf, extracted core |
+| Enable to calibrated and settled (us) | 16.53 | 16.73 | 17.23 | 16.45 | 20 | lpf, extracted core |
 | THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.5 | -44.2 | -44.7 | -40 | lpf, extracted core |
 | Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 298.6 | 218.1 | 284.5 | 300 at tt | lpf (.noise), extracted core |
-| VDDA current after calibration (mA) | 0.825 | 0.986 | 0.598 | 0.763 | 1.2 at tt | lpf, extracted core |
-| f3dB against code, worst deviation from a line (%) | 0.54 | | | | 3 at tt | tuning, extracted core |
+| VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.764 | 1.2 at tt | lpf, extracted core |
+| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning, extracted core |
 | Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.7 | 45 | cmfb, extracted core |
 | Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias, schematic |
 | Excess phase of gm at 2 MHz (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota, extracted core (both configurations) |
 | gm r_out at 0.70 to 1.10 V | 2089 | 1220 | 2228 | 1975 | 1000 | ota, extracted core (lpf.toml) |
-| f3dB with the sampler against its equivalent load (%) | -0.09 | | | | 0.5 | adcload, extracted core |
-| Comparator decision at 1 mV (ns) | 4.21 | 6.28 | 4.43 | 3.04 | 20 | comp, schematic |
+| f3dB with the sampler against its equivalent load (%) | -0.14 | | | | 0.5 | adcload, extracted core |
+| Comparator decision at 1 mV (ns) | 5.17 | 7.68 | 5.42 | 3.75 | 20 | comp, schematic |
+| Comparator offset on the C_M plates, sigma over 16 samples (mV) | 1.07 | | 0.94 | | 1.5 | comp_offset, schematic |
+| VDDA at which RDY rises, falls on a slow ramp (V) | 2.81, 2.26 | 2.80, 2.27 | 2.80, 2.27 | 2.81, 2.25 | 2.7 to 2.95, 2.0 to 2.5 | ready, schematic |
 | DAC range, I_X at code 63 against code 0 | 2.498 | 2.498 | 2.498 | 2.498 | 2.45 to 2.55 | idac, schematic |
 | DAC settling to half an LSB (ns) | 21 | 41 | 15 | 141 | 375 | idac_settle, schematic |
 | Divider ratio, target against step | 8.000 | 8.000 | 8.000 | 8.000 | 7.99 to 8.01 | divider, schematic |
-| Model f3dB against the transistors at code 32 (%) | 0.16 | 0.31 | 0.02 | 0.05 | 3 | model, Verilog-A against extracted core |
+| Model f3dB against the transistors at code 32 (%) | 0.16 | 0.30 | 0.14 | 0.06 | 3 | model, Verilog-A against extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
 | Logic flow: worst slack at the slow and fast corners (ns), routing violations | 0.329, 0.108, 0 | | | | at least 0, at least 0, 0 | flow, gc_cal through the kit's OpenROAD flow |
 
-With VDDA or VREF held at 0 V until 3 us after EN (the deck prints both 1.5 us after EN, and two rows hold them below 50 mV), f3dB read 1.996 MHz at tt (`signoff sim signoff/lpf.toml lpf --corner tt`, extracted core), the code of the run on time; the earlier late runs had held the late supply at twice its value (design notes, Late supplies held at twice their value). Over mismatch (`signoff run signoff/lpf.toml` of this version, extracted core) every sample ran: the ten typical samples spread 1.18% sigma/mean (1.935 to 2.014 MHz) against 1.2%, met over these fixed seeds with little margin, and read -31.1 to -46.6 dB of THD, seven above -40 dB; the other corners' samples read 1.937 to 2.042 MHz. With the found code frozen at -40 and 125 C, 3.0 and 3.6 V, the typical samples read 1.818 to 2.009 MHz, five of them below 1.9 MHz (four at -40 C, one at 125 C). The THD and the low frozen-code side over mismatch, the crossings of the ranges that missed, and the parts not built yet stand in `signoff/pending` with their causes.
+The start-up cases ran at tt in the checkout's run (extracted core). With VDDA ramped from 0 V over 30 us, the search found code 24 (1.996 MHz) and the output settled 13.8 us after VDDA reached 3.0 V; with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it found code 23 (1.967 MHz) and settled 10.8 us after VREF reached 1.0 V; with VDDA or VREF held at 0 V until 3 us after EN it found code 24 and settled 19.7 and 19.4 us after EN. The 20 us count from the last of EN, VDDA at 3.0 V and VREF at 1.0 V.
 
-One extracted lpf run (calibration transient with the logic in d_cosim, AC, noise and the four frozen-code AC runs) took 380 s of wall time at tt and 323 to 522 s over the 22 lpf runs of this version's whole run (from the times of its run folders' files), one ngspice thread each, with all eight cores of this machine busy, and the whole `signoff run signoff/lpf.toml` of this version took 23.5 minutes, while one more lpf run of a crossing shared the machine for its first minutes. The four planted faults (a CMFB sense pair of the wrong polarity, a DAC leg of the wrong width, an input-pair finger on the wrong gate net and an inverted bit decision in gc_cal) were caught: the polarity, the DAC leg and the bit decision in that run, the finger in the last `signoff run signoff/ota.toml`, which this version did not change. The DAC leg was then judged on the model's agreement; it is now judged on the tuning line, which is one run at tt and read 9.75% against 3% on a patched copy.
+Over mismatch (CI's run, extracted core) the ten typical samples spread 0.72% sigma/mean (1.956 to 2.004 MHz, mean 0.8% below the nominal run), read -48.2 to -30.0 dB of THD with four above -40 dB, and 267.6 to 312.8 uVrms of noise with one above 300; with the found code frozen they read 1.895 to 1.996 MHz, one below 1.9 MHz. The other corners' samples read 1.941 to 2.012 MHz and -50.2 to -22.6 dB, and ff_cold sample 1 gave no value, because its forced-code operating point at -40 C failed in ngspice. The attribution of the second harmonic and the drift per core and device group, the three attempts on them and the review of a start-up trim are in the design notes and the design review. These rows, the operating points that fail in some samples, the crossings that missed and the parts not built yet stand in `signoff/pending` with their causes.
+
+Six planted faults are judged in CI: a CMFB sense pair of the wrong polarity (cmfb), a DAC leg of the wrong width (once on the tuning line and once on the model's agreement, 23.09% against 3% at tt), an inverted bit decision and a synchroniser without its asynchronous clear in gc_cal (logic bench and reset test), and an input-pair finger on the wrong gate net (lvs of the drawn core, signoff/ota.toml).
 
 ## Set-up
 
