@@ -343,7 +343,7 @@ The drift with the code frozen was taken in the same way in typical sample 3, wh
 
 Without mismatch the ratio is 0.977. So the drift over mismatch is core M's own: its squarers, whose temperature compensation is the difference of two large terms, and the bias devices that set its cell's operating point. The offsets of core A add a smaller part by moving core M's operating point in the filter.
 
-The comparator's offset on the C_M plates was measured with its own bench (``benches/comp_offset.sp``: the comparator on two plates of the C_M size, preset through 1 kOhm and released 20 ns before the strobe, the trip point found by bisection to 10 uV). Over 16 seeds it read 1.56 mV sigma at tt and 1.33 mV at ss_cold, worst 3.3 mV, about a third of a code sigma (``signoff sim`` of that bench with 16 samples, schematic). Most of it is the input pair: its threshold gives 0.94 mV, and the kit draws one length error of 3 nm a device whatever its area, which on a 0.75 um gate gives another 0.85 mV. The latch adds 0.47 mV. The kickback at the strobe and the pair's load on the plates change the trip point by less than 0.03 mV. The earlier reading that the comparator moved the found code by up to four codes was wrong: the shifts it measured, 1.3 to 1.5% of f3dB, are about one code, as a third of a code sigma gives in some samples. The pair was first made 192 by 1.5 um a side (288 um2), which read 0.78 mV sigma at tt and 0.66 mV at ss_cold on the same seeds. In the whole run that followed (``signoff run signoff/lpf.toml``, extracted core) it brought back the frozen-code operating-point failure: typical samples 1 and 3 and ss_cold sample 2 stopped in ngspice's transient operating point at -40 C (and at 27 C in sample 1), as the disabled comparator's tail had done before its wells were moved, because the wider pair doubles the junctions on that node. Decks of the same operating points from those samples' run folders converged with the earlier pair and with a pair of the same width made longer. The pair is now 96 by 1.5 um a side (144 um2), with the earlier width and junctions, and it read 1.07 mV sigma at tt, 0.94 mV at ss_cold and 1.11 mV at ff_cold over 16 seeds (``signoff sim signoff/lpf.toml comp comp_offset``, schematic), and decided in 3.75 to 7.68 ns. C_M is 90.2 um a side, because the longer pair adds 85 fF to each plate. A row holds the offset at the plan's 1.5 mV sigma.
+The comparator's offset on the C_M plates was measured with its own bench (``benches/comp_offset.sp``: the comparator on two plates of the C_M size, preset through 1 kOhm and released 20 ns before the strobe, the trip point found by bisection to 10 uV). Over 16 seeds it read 1.56 mV sigma at tt and 1.33 mV at ss_cold, worst 3.3 mV, about a third of a code sigma (``signoff sim`` of that bench with 16 samples, schematic). Most of it is the input pair: its threshold gives 0.94 mV, and the kit draws one length error of 3 nm a device whatever its area, which on a 0.75 um gate gives another 0.85 mV. The latch adds 0.47 mV. The kickback at the strobe and the pair's load on the plates change the trip point by less than 0.03 mV. The earlier reading that the comparator moved the found code by up to four codes was wrong: the shifts it measured, 1.3 to 1.5% of f3dB, are about one code, as a third of a code sigma gives in some samples. The pair was first made 192 by 1.5 um a side (288 um2), which read 0.78 mV sigma at tt and 0.66 mV at ss_cold on the same seeds. In the whole run that followed (``signoff run signoff/lpf.toml``, extracted core) it brought back the frozen-code operating-point failure: typical samples 1 and 3 and ss_cold sample 2 stopped in ngspice's transient operating point at -40 C (and at 27 C in sample 1), as the disabled comparator's tail had done before its wells were moved, because the wider pair doubles the junctions on that node. Decks of the same operating points from those samples' run folders converged with the earlier pair and with a pair of the same width made longer. The pair is now 96 by 1.5 um a side (144 um2), with the earlier width and junctions, and it read 1.07 mV sigma at tt, 0.94 mV at ss_cold and 1.11 mV at ff_cold over 16 seeds (``signoff sim signoff/lpf.toml comp comp_offset``, schematic), and decided in 3.75 to 7.68 ns. C_M is 90.2 um a side, because the longer pair adds 85 fF to each plate. A row holds the offset at the plan's 1.5 mV sigma. With this pair the preset bench's plate shift reads 0.0018 mV (0.028 mV before) against 0.2 mV, and CI's run then failed that row because signoff took so small a value for one printed in the wrong unit; the preset bench now lists the figure as printed in mV.
 
 Three attempts were then made on the second harmonic, each run on the same five samples with the same forced code and the same draws (deck as above, extracted core with the named devices resized), and the core bench at the four corners. The figures are HD2 (%) of samples tt 6, tt 1, tt 5, ss_cold 1 and ff_cold 1, then the core's excess phase at ss_hot and what else moved.
 
