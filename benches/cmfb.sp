@@ -5,6 +5,25 @@ guaranteedcutoff common-mode loops of node X, node Y and the master, each broken
 * a current-controlled source, so the node sees exactly what the CMFB would draw.
 
 .param lbreak=1e9 cbreak=1
+.param code=28 mstate=0
+
+* master with its CMFB's port brought out
+* Its instances are those of gc_master, with XCM on SP and SN instead of MOP and MON; a unit
+* test holds the two in step.
+.subckt gc_master_open VDDA VSS EN CALON PRESET CHOP SWAP STROBE VCM T1P T1N T2P T2N XP XN YP YN
++ IX IB IY VCASN VCASP ICM CMPOUT ENB0 MOP MON SP SN
+XM VDDA VSS EN MIP MIN MOP MON IX IB IY VCASN VCASP GPM1 GPM2 GNM1 GNM2 gc_ota
+XSW VDDA VSS EN PRESET CHOP SWAP VCM T1P T1N T2P T2N MIP MIN MOP MON CMP CMN XP XN YP YN ENB0
++ gc_calsw
+XCM VDDA VSS CALON SP SN VCM ICM gc_cmfb
+XCMP CMP VSS cap_cmim w=90.2u l=90.2u
+XCMN CMN VSS cap_cmim w=90.2u l=90.2u
+XCP VDDA VSS CALON STROBE CMP CMN CMPOUT gc_comp
+CWCP CMP VSS 30f
+CWCN CMN VSS 30f
+CWOP MOP VSS 20f
+CWON MON VSS 20f
+.ends gc_master_open
 
 VVDDA vdda 0 {vdd}
 VVREF vref_s 0 1.2
@@ -12,15 +31,15 @@ RVREF vref_s vref 10
 VEN en 0 {vdd}
 VOFF off 0 0
 
-* references, bias and the DAC at code 28
+* references, bias and the DAC at the code under test
 XDIV vref 0 vcm t1p t1n t2p t2n gc_divider
 XBIAS vdda 0 en iba ibb ibm ibc iya iyb iym iyc vcasn vcasp icmx icmy icmm iref gc_bias
-VB5 b5 0 0
-VB4 b4 0 {vdd}
-VB3 b3 0 {vdd}
-VB2 b2 0 {vdd}
-VB1 b1 0 0
-VB0 b0 0 0
+VB5 b5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+VB4 b4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+VB3 b3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VB2 b2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VB1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VB0 b0 0 {vdd*(code - 2*floor(code/2))}
 XDAC vdda 0 en iref b5 b4 b3 b2 b1 b0 ixa ixb ixm ixc gc_idac
 
 * the cores' inputs at VCM
@@ -48,11 +67,12 @@ CLP yp 0 0.5p
 CLN yn 0 0.5p
 XCMY vdda 0 en byp byn vcm icmy gc_cmfb
 
-* master: a second core on C_M with its inputs at VCM, as between two integrations
-XM2 vdda 0 en inp inn nop non ixb ibb iyb vcasn vcasp gpn1 gpn2 gnn1 gnn2 gc_ota
-XCMP nop 0 cap_cmim w=93u l=93u
-XCMN non 0 cap_cmim w=93u l=93u
-XCMM vdda 0 en bmp bmn vcm icmm gc_cmfb
+* master in the search, in the state that mstate selects
+* 0 integrates with the outputs straight, 1 crossed (also the strobe), 2 presets C_M
+VMPR mpreset 0 {vdd*(mstate > 1.5)}
+VMCH mchop 0 {vdd*(mstate > 0.5)*(mstate < 1.5)}
+XMS vdda 0 en en mpreset mchop off off vcm t1p t1n t2p t2n vcm vcm vcm vcm
++ ixb ibb iyb vcasn vcasp icmm mcmp menb0 nop non bmp bmn gc_master_open
 
 * loop breaks
 LXP xp bxp {lbreak}
@@ -92,19 +112,30 @@ LHMN non hold {lbreak}
 
 .control
 set wr_singlescale
-ac dec 40 1k 1G
-let tx = -(v(xp) + v(xn)) / (v(bxp) + v(bxn))
-let ty = -(v(yp) + v(yn)) / (v(byp) + v(byn))
-let tm = -(v(nop) + v(non)) / (v(bmp) + v(bmn))
-let txr = real(tx)
-let txi = imag(tx)
-let tyr = real(ty)
-let tyi = imag(ty)
-let tmr = real(tm)
-let tmi = imag(tm)
-wrdata loop_x.txt txr txi
-wrdata loop_y.txt tyr tyi
-wrdata loop_m.txt tmr tmi
-print v(xp)[0] v(yp)[0] v(nop)[0]
+
+* lowest, middle and highest code, each with the master in its three states
+foreach code 0 32 63
+  foreach mstate 0 1 2
+    alterparam code = $code
+    alterparam mstate = $mstate
+    reset
+    echo "cmfb: code $code, master state $mstate"
+    ac dec 40 1k 1G
+    let tm = -(v(nop) + v(non)) / (v(bmp) + v(bmn))
+    let tmr = real(tm)
+    let tmi = imag(tm)
+    wrdata loop_m{$mstate}_{$code}.txt tmr tmi
+    if $mstate eq 0
+      let tx = -(v(xp) + v(xn)) / (v(bxp) + v(bxn))
+      let ty = -(v(yp) + v(yn)) / (v(byp) + v(byn))
+      let txr = real(tx)
+      let txi = imag(tx)
+      let tyr = real(ty)
+      let tyi = imag(ty)
+      wrdata loop_x_{$code}.txt txr txi
+      wrdata loop_y_{$code}.txt tyr tyi
+    end
+  end
+end
 .endc
 .end

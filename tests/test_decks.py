@@ -62,3 +62,54 @@ def test_project_decks():
     assert DECKS, "no decks found"
     bad = {deck.name: negated_branches(deck.read_text()) for deck in DECKS}
     assert not {name: found for name, found in bad.items() if found}
+
+
+def subckt_lines(text, name):
+    """Element lines of one subcircuit, continuations joined and comments dropped"""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside, body = True, []
+        elif words[0].lower() == ".ends" and inside:
+            return body
+        elif inside:
+            body.append(words)
+    raise ValueError(f"no complete subcircuit {name}")
+
+
+def master_differences(master_text, bench_text):
+    """Elements of gc_master that the cmfb bench's open master lacks or writes otherwise;
+    its CMFB must sit on the bench's SP and SN in place of MOP and MON"""
+    master = {words[0]: words for words in subckt_lines(master_text, "gc_master")}
+    bench = {words[0]: words for words in subckt_lines(bench_text, "gc_master_open")}
+    cmfb = master.get("XCM")
+    if cmfb is not None:
+        master["XCM"] = [{"MOP": "SP", "MON": "SN"}.get(word, word) for word in cmfb]
+    return sorted(name for name in master.keys() | bench.keys() if master.get(name) != bench.get(name))
+
+
+def test_open_master_follows_gc_master():
+    master = (ROOT / "ip/gc_master.spice").read_text()
+    bench = (ROOT / "benches/cmfb.sp").read_text()
+    assert master_differences(master, bench) == []
+
+
+def test_open_master_catches_a_change():
+    master = (ROOT / "ip/gc_master.spice").read_text()
+    bench = (ROOT / "benches/cmfb.sp").read_text()
+    assert master_differences(master.replace("w=90.2u", "w=93u", 1), bench) == ["XCMP"]
+    assert master_differences(master, bench.replace("CWON MON VSS 20f\n", "")) == ["CWON"]
+    assert master_differences(master.replace("MOP MON VCM ICM", "MON MOP VCM ICM"), bench) == ["XCM"]
+    with pytest.raises(ValueError):
+        master_differences(master, bench.replace(".ends gc_master_open", ""))

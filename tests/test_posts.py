@@ -170,21 +170,41 @@ def write_loop(folder, name, crossover, extra_pole):
     np.savetxt(folder / f"loop_{name}.txt", np.column_stack([freq, gain.real, gain.imag]))
 
 
-@pytest.mark.parametrize("worst", ["x", "y", "m"])
-def test_cmfb_post_picks_worst(tmp_path, worst):
-    for loop in ("x", "y", "m"):
-        write_loop(tmp_path, loop, 1e6, 1e6 if loop == worst else 100e6)
+CMFB_LOOPS = [f"{loop}_{code}" for loop in ("x", "y", "m0", "m1", "m2") for code in (0, 32, 63)]
+
+
+def write_cmfb(folder, worst=None, crossover=1e6):
+    for loop in CMFB_LOOPS:
+        write_loop(folder, loop, crossover, crossover if loop == worst else 100e6)
+
+
+@pytest.mark.parametrize("worst, figure", [("x_0", "pm_x_deg"), ("y_63", "pm_y_deg"), ("m0_32", "pm_m_deg"),
+                                           ("m1_63", "pm_m_deg"), ("m2_0", "pm_preset_deg"),
+                                           ("m2_63", "pm_preset_deg")])
+def test_cmfb_post_picks_worst(tmp_path, worst, figure):
+    write_cmfb(tmp_path, worst)
     code, figures = run_post("cmfb_post.py", tmp_path)
     assert code == 0
     assert figures["phase_margin_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(0.786)), abs=1.5)
-    assert figures[f"pm_{worst}_deg"] == figures["phase_margin_deg"]
+    assert figures[figure] == figures["phase_margin_deg"]
+    assert min(value for name, value in figures.items() if name not in (figure, "phase_margin_deg")) > 85
+
+
+def test_cmfb_post_positive_feedback(tmp_path):
+    write_cmfb(tmp_path)
+    freq, real, imag = np.loadtxt(tmp_path / "loop_m2_32.txt", unpack=True)
+    np.savetxt(tmp_path / "loop_m2_32.txt", np.column_stack([freq, -real, -imag]))
+    code, figures = run_post("cmfb_post.py", tmp_path)
+    assert code == 0
+    assert figures["pm_preset_deg"] == pytest.approx(-90, abs=1)
+    assert figures["phase_margin_deg"] == figures["pm_preset_deg"]
 
 
 def test_cmfb_post_garbled(tmp_path):
-    for loop in ("x", "y"):
-        write_loop(tmp_path, loop, 1e6, 100e6)
+    write_cmfb(tmp_path)
+    (tmp_path / "loop_m2_63.txt").unlink()
     assert run_post("cmfb_post.py", tmp_path)[0] == 1
-    shutil.copy(CASES / "nan_loop.txt", tmp_path / "loop_m.txt")
+    shutil.copy(CASES / "nan_loop.txt", tmp_path / "loop_m2_63.txt")
     assert run_post("cmfb_post.py", tmp_path)[0] == 1
 
 
