@@ -56,6 +56,10 @@ CEQN outn 0 {0.5p*(1 - sampler) + 1a}
 REQP outp vcm {1.64e6 + sampler*1e12}
 REQN outn vcm {1.64e6 + sampler*1e12}
 
+* start Newton with the master's preset load at the common mode
+* The load floats after the search, and without a start value this operating point stopped.
+.nodeset v(xdut.xms.xsw.ldp)=0.9 v(xdut.xms.xsw.ldn)=0.9
+
 .control
 set wr_singlescale
 save v(outp) v(outn)

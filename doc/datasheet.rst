@@ -57,14 +57,14 @@ Pins
 Output load
 -----------
 
-The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.09% below the run with the equivalent load at the same code (2.0215 against 2.0234 MHz, 0.09%, adcload bench of ``signoff run signoff/lpf.toml``, tt, extracted core).
+The cutoff is trimmed for an ADC that samples OUTP and OUTN at 16 MS/s on 0.5 pF a side, tracks for half of each period and holds for the other half, and does not reset its sampling capacitors between samples. Each track then starts from the previous sample's charge and takes C_s (V(t) - V(t - T/2)) from the output, which acts at 2 MHz as about 0.6 uS from each output to the common mode. Every f3dB figure below carries this load as its equivalent, 0.5 pF and 1.64 MOhm from each output to VCM. A run with the real sampler (kit switches and cap_cmim clocked at 16 MHz) read f3dB 0.14% below the run with the equivalent load at the same code (2.0205 against 2.0234 MHz, adcload bench of ``signoff run signoff/lpf.toml``, tt, extracted core).
 
 If your ADC resets its sampling capacitors between samples, each output sees fs C_s, 8 uS at 16 MS/s, and the cutoff falls by about 7.8% at the calibrated code. Such an ADC needs a buffer between it and the filter, or its own trim.
 
 Characteristics
 ---------------
 
-The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 3.0 V, 125 C), ss_cold (slow MOS, 3.0 V, -40 C) and ff_cold (fast MOS, 3.6 V, -40 C), each with its passives' corner. Every figure comes from ``signoff run signoff/lpf.toml`` or ``signoff run signoff/ota.toml`` of this version, or from ``signoff sim`` of the bench named, with the view given. The tuning line comes from the run of the version just before the comparator's input pair was lengthened, which changed only gc_comp and C_M.
+The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 3.0 V, 125 C), ss_cold (slow MOS, 3.0 V, -40 C) and ff_cold (fast MOS, 3.6 V, -40 C), each with its passives' corner. Every figure comes from ``signoff run signoff/lpf.toml`` or ``signoff run signoff/ota.toml`` of this version, or from ``signoff sim`` of the bench named, with the view given. 
 
 .. list-table::
    :header-rows: 1
@@ -80,63 +80,63 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 24
      - 42
      - 42
-     - 10
+     - 11
      - 0 to 63
      - lpf, extracted core
    * - -3 dB frequency after calibration (MHz)
-     - 1.997
      - 1.996
-     - 2.019
-     - 1.959
+     - 1.996
+     - 2.022
+     - 1.995
      - 1.9 to 2.1
      - lpf, extracted core
    * - f3dB with the code frozen over -40 to 125 C and 3.0 to 3.6 V (MHz)
-     - 1.950 to 1.960
-     - 1.991 to 2.019
+     - 1.950 to 1.959
      - 1.991 to 2.021
-     - 1.954 to 1.973
+     - 1.991 to 2.021
+     - 1.990 to 2.006
      - 1.9 to 2.1
      - lpf, extracted core
    * - Enable to calibrated and settled (us)
      - 16.53
      - 16.73
      - 17.23
-     - 16.45
+     - 16.43
      - 20
      - lpf, extracted core
    * - THD, 150 mV peak differential at 100 kHz (dB)
      - -49.4
      - -55.5
      - -44.2
-     - -44.7
+     - -44.9
      - -40
      - lpf, extracted core
    * - Output noise, 1 kHz to 10 MHz, from .noise (uVrms)
      - 285.0
-     - 298.6
-     - 218.1
-     - 284.5
+     - 298.5
+     - 218.0
+     - 281.7
      - 300 at tt
      - lpf, extracted core
    * - VDDA current after calibration (mA)
      - 0.826
      - 0.987
      - 0.599
-     - 0.764
+     - 0.765
      - 1.2 at tt
      - lpf, extracted core
    * - f3dB against code, worst deviation from a line (%)
-     - 0.56
+     - 0.55
      -
      -
      -
      - 3 at tt
      - tuning, extracted core
-   * - Smallest CMFB phase margin (degrees)
-     - 73.9
-     - 76.0
-     - 75.3
-     - 70.7
+   * - Smallest CMFB phase margin, every loop and each state of the search (degrees)
+     - 71.1
+     - 75.1
+     - 72.7
+     - 66.9
      - 45
      - cmfb, extracted core
    * - Excess phase of one core's gm at 2 MHz (degrees)
@@ -161,7 +161,7 @@ The corners are those of the specification: tt (3.3 V, 27 C), ss_hot (slow MOS, 
      - 375
      - idac_settle, schematic
 
-The 20 us start-up time counts from the last of three events: EN rising, VDDA reaching 3.0 V and VREF reaching 1.0 V. With VDDA ramped from 0 V over 30 us the output settled 13.8 us after VDDA reached 3.0 V (code 24, 1.996 MHz), and with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it settled 10.8 us after VREF reached 1.0 V (code 23, 1.967 MHz), 28.5 us after EN (``signoff sim signoff/lpf.toml lpf --corner tt --at vdda_ramp=30e-6``, and likewise ``vref_tau=10e-6``, extracted core). With VDDA or VREF held at 0 V until 3 us after EN, f3dB read 1.996 MHz at tt, the code of the run on time, and the output settled by 19.7 us (VDDA late) and 19.4 us (VREF late) (``signoff sim signoff/lpf.toml lpf --corner tt``, extracted core). The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
+The 20 us start-up time counts from the last of three events: EN rising, VDDA reaching 3.0 V and VREF reaching 1.0 V. With VDDA ramped from 0 V over 30 us the output settled 13.8 us after VDDA reached 3.0 V (code 24, 1.996 MHz), and with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it settled 10.8 us after VREF reached 1.0 V (code 24, 1.996 MHz), 28.5 us after EN (``signoff sim signoff/lpf.toml lpf --corner tt --at vdda_ramp=30e-6``, and likewise ``vref_tau=10e-6``, extracted core). With VDDA or VREF held at 0 V until 3 us after EN, f3dB read 1.996 MHz at tt, the code of the run on time, and the output settled by 19.7 us (VDDA late) and 19.4 us (VREF late) (``signoff sim signoff/lpf.toml lpf --corner tt``, extracted core). The noise is that of .noise at the calibrated state. ngspice has no periodic noise analysis, so the noise of the clocked calibration is not included, and the clock is gated off after the search.
 
 Timing
 ------
@@ -243,10 +243,10 @@ Its ports are inp, inn, outp, outn, vcm and vss. The outputs are node Y, so you 
    * - f3dB at code 32, model against transistors (MHz)
      - 2.218, 2.215
      - 1.787, 1.781
-     - 1.789, 1.789
+     - 1.789, 1.791
      - 2.725, 2.726
 
-The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning`` compared the two at nine codes across the range at every corner, where they agreed within 1.92% (tuning table, ``doc/model_tuning_table.rst``).
+The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning``, last run on the version before the master's preset load, compared the two at nine codes across the range at every corner, where they agreed within 1.92% (tuning table, ``doc/model_tuning_table.rst``); the load moved the transistors' f3dB at code 32 by at most 0.13% (ss_cold) in the model bench.
 
 Curves
 ------
@@ -268,7 +268,7 @@ Curves
 Over mismatch
 -------------
 
-Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version in a fresh clone, extracted core in every gm place, every block with the kit's mismatch models) gave these figures. Ten samples fix sigma only to about 25%. A DC-coupled sensor path must allow for the output offset.
+Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf.toml`` of this version in the checkout, extracted core in every gm place, every block with the kit's mismatch models) gave these figures. Ten samples fix sigma only to about 25%. A DC-coupled sensor path must allow for the output offset.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +280,8 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf
      - Limit
    * - -3 dB frequency after calibration
      - 1.980 MHz
-     - 0.72%
-     - 1.956 MHz
+     - 0.85%
+     - 1.957 MHz
      - 1.2% sigma/mean
    * - THD, 150 mV peak differential at 100 kHz
      -
@@ -289,19 +289,19 @@ Ten fixed-seed mismatch samples at the typical corner (``signoff run signoff/lpf
      - -30.0 dB (four of ten above -40 dB)
      - -40 dB (project row)
    * - Output DC offset, differential
-     - -9.7 mV
-     - 19.1 mV
+     - -9.6 mV
+     - 19.2 mV
      - -41.5 mV
      -
    * - Output noise, 1 kHz to 10 MHz
      - 284.3 uVrms
-     - 14.3 uVrms
+     - 14.4 uVrms
      - 312.8 uVrms (one of ten above 300)
      - 300 uVrms (project row)
    * - f3dB with the code frozen, -40 to 125 C, 3.0 to 3.6 V
      -
      -
-     - 1.895 MHz at -40 C (one of ten below 1.9 MHz)
+     - 1.880 MHz at -40 C (two of ten below 1.9 MHz)
      - 1.9 to 2.1 MHz (project rows)
 
 A run of 30 samples on a seed that CI does not use (``make montecarlo``) was stopped after 11 samples had reached their frozen-code runs. Of those, 8 gave every figure: THD -50.8 to -37.7 dB (one above -40 dB), noise 276.2 to 304.2 uVrms (two above 300) and f3dB 1.967 to 2.018 MHz; the other 3 stopped at the frozen-code operating point at -40 C and 3.6 V in the simulator. Its table is not written yet.
@@ -314,7 +314,8 @@ Limitations
 The items below are not met or not built yet, and stand in ``signoff/pending``.
 
 - THD over mismatch misses -40 dB in four of the ten typical samples and in both samples at ss_cold and ff_cold, and the noise of one typical sample exceeds 300 uVrms (above).
-- In some mismatch samples the simulator cannot find the forced-code operating point at -40 C (ff_cold sample 1 of CI's run, and three of eleven samples on another seed at -40 C and 3.6 V), so those samples give no figure.
-- With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.895 MHz at -40 C in one typical sample); calibrate again after such a change.
-- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (lpf bench, ``signoff sim benches/crossings.toml``, extracted core; design notes, Crossings).
+- In some mismatch samples the simulator cannot find the forced-code operating point at -40 C (ff_cold sample 1 of the checkout's run, and three of eleven samples on another seed at -40 C and 3.6 V), so those samples give no figure.
+- With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.880 MHz at -40 C in one typical sample); calibrate again after such a change.
+- At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Before the master's preset load was added, every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (lpf bench, ``signoff sim benches/crossings.toml``, extracted core; design notes, Crossings).
+- The master's preset load holds the charge of the last preset after the search and leaks slowly, and the off switch's load on the filter follows its level: in simulation the cutoff at ss_cold read 0.14% higher with the load near 0 V than near 0.9 V (design notes, Master's common-mode loop in the preset).
 - The second, programmable cutoff range is not defined yet.

@@ -457,6 +457,57 @@ CMFB bench behind the switch block's ports
 
 When gc_calsw gained its EN input and its ENB0 output for core B0, the cmfb bench kept its old instance line, so ngspice stopped on too few subcircuit parameters at every corner and the CMFB polarity fault could catch nothing (``signoff run signoff/lpf.toml``, and every crossing). The bench now passes EN and drives core B0's enable from ENB0, as gc_master does, and reads 73.9 degrees at tt as before. A change of a cell's ports now needs every bench that instantiates the cell checked with it.
 
+Master's common-mode loop in the preset
+---------------------------------------
+
+In the preset gc_calsw takes core M's outputs off the C_M plates and shorts them (xms17), so that core M's offset current stays off the target taps. The master's CMFB then drove only the core's own output capacitance and the wiring, about 0.5 pF, in place of the 12.2 pF of C_M that sets the loop's dominant pole, and it oscillated in the start-up preset and in the first 12 cycles of each bit. The cmfb bench had run the master on a full C_M only, as between two integrations, so cmfb_phase_margin passed. Broken at gc_cmfb's sense gates in the preset, the loop read -36.0 degrees at tt, -32.1 at ss_hot, -35.8 at ss_cold and -41.7 at ff_cold, with unity gain near 35 MHz (the run of the preset_load fault, which removes the fix below, in ``signoff run signoff/lpf.toml``, extracted core). A transient of the preset at tt held a limit cycle of 551 mV p-p on the outputs' common mode, and VCM carried 1.42 mV p-p (cmfb_preset bench before the fix, extracted core). The search still found its codes, but every integration started from a ringing common mode.
+
+The cmfb bench now builds the master from gc_master's own instances with the CMFB's sense gates brought out (a unit test holds the two netlists in step), and breaks its loop in each state that the sequencer drives: integration with the outputs straight, crossed (which the strobe shares), and the preset, which the start-up preset shares, each at codes 0, 32 and 63. The smallest margin of every loop and state is the figure of cmfb_phase_margin, and the preset's own is the row cmfb_preset_phase_margin. The cmfb_preset bench holds gc_analog in the preset, kicks the master's outputs with 100 fC a side and reads their common mode and VCM 1 to 2 us later.
+
+gc_calsw now switches a cap_cmim onto each of core M's outputs in the preset only, through an NMOS the size of xms17 (xms18, xms19), so the load leaves with the preset and C_M alone sets the integration and the calibration target. The preset's margin against the side of the square capacitor (cmfb bench's preset figure, ``signoff sim`` at tt and ff_cold, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side (um)
+     - Capacitance (pF)
+     - tt (degrees)
+     - ff_cold (degrees)
+   * - 26
+     - 1.0
+     - 37.2
+     - 32.3
+   * - 37
+     - 2.0
+     - 53.7
+     - 48.7
+   * - 45
+     - 3.0
+     - 62.5
+     - 57.7
+   * - 52
+     - 4.1
+     - 68.4
+     - 63.9
+   * - 56
+     - 4.7
+     - 71.1
+     - 66.9
+   * - 60
+     - 5.4
+     - 73.5
+     - 69.5
+
+The 56 um capacitor, 4.7 pF a side, was taken: the preset is now the smallest margin at every corner, within 4 degrees of node Y's loop (70.7 degrees at ff_cold), and larger plates buy little more. At the five crossings of the specification's ranges the preset read 69.3 to 72.7 degrees and its ripple at most 0.0115 mV (``signoff sim benches/crossings.toml cmfb cmfb_preset``, extracted core).
+
+The load alone moved the found codes to 23 (1.968 MHz) at tt and 9 (1.924 MHz) at ff_cold (``signoff sim`` of lpf, extracted core). At every strobe the plates read 3.1 mV higher at tt and 6.3 mV at ff_cold than before: the output decode took PRESET directly and turned core M back onto the plates one gate before on_preset opened the short and the load, so the load's charge reached the plates. Each output phase now also waits for on_preset to fall (a fifth PMOS in series and an NMOS in parallel in each NOR). The plates then read 0.4 to 0.5 mV below their old values at tt and 2.5 to 3.0 mV below at ff_cold, and the search finds codes 24, 42, 42 and 11 at tt, ss_hot, ss_cold and ff_cold (1.996, 1.996, 2.022 and 1.995 MHz), against 24, 42, 42 and 10 before (``signoff run signoff/lpf.toml`` of this version, extracted core).
+
+Nothing holds the load between presets: it keeps the charge of the last preset, about 0.9 V, and leaks toward the off switch's own balance. A keeper was tried three ways, each in a whole ``signoff run signoff/lpf.toml``: a weak NMOS to VCM (0.5 by 10 um, about 110 kOhm) left five typical samples and the VDDA-ramp and slow-VREF runs out of time, one to VSS while SWAP is high left the ss_hot and ss_cold runs without mismatch out of time, and a strong one to VCM left the late-VDDA run at tt stopping on too small a step at 3.545 us, as the first version of the load, before the decode change, had. Those runs shared the machine with other simulations, and a run of the present version under such load also left both ss_cold mismatch samples out of time, which ran when the run had the machine alone; so part of those time-outs may come from the load on the machine rather than from the keepers, and the keepers were not run again.
+
+Without a keeper the operating point has no level for the load, since only the off switch's leakage and ngspice's gmin tie it, and Newton may stop anywhere. The adcload bench's operating point stopped without a start value, so it starts Newton with the load at 0.9 V (``.nodeset``). The level matters to the filter after the swap, because core M's output carries the off switch: at ss_cold the lpf bench read f3dB 2.0215 MHz with the load near 0 V (``signoff run signoff/lpf.toml`` of this version, alone on the machine) and 2.0187 MHz with the same ``.nodeset`` in the lpf bench (the run before, same netlist), against 2.019 MHz without the load in the version before; the model bench's transistor run converged to the load near 0 V with or without the start value (1.7910 MHz at code 32, ``ngspice`` of its ss_cold deck). The ``.nodeset`` in the lpf bench also moved which mismatch samples converged (typical sample 1 ran out of time), so the lpf bench has none. The level and its 0.14% stand in the pending list.
+
+The first cmfb_preset deck's operating point in the preset stopped at ss_hot and ff_cold, so the bench raises VDDA from 0 V over 20 ns.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

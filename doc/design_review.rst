@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, rows 21 to 23 from the measurements of that reading, rows 24 to 29 from a reading of the filter with its core drawn, and rows 30 to 35 from the review of a proposed start-up offset trim at node X, which is not built. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
+The plan was reviewed from the specification and the plan alone, before any circuit was designed, and again later from a second reading. Each row gives the failing case that was worked through the plan, its severity, the fix taken and the test or run that covers it. Rows 11 to 14 come from the second reading, rows 15 to 20 from a reading of the landed netlists with short single-block runs, rows 21 to 23 from the measurements of that reading, rows 24 to 29 from a reading of the filter with its core drawn, rows 30 to 35 from the review of a proposed start-up offset trim at node X, which is not built, and row 36 from a run of the master in its preset state. Their state is given as it stands now. Every run named here simulated the schematic unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -187,5 +187,10 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - minor
      - Not built. Offset-binary coding, or decisions inverted after a negative sign bit.
      - The logic bench with a negative and a positive target.
+   * - 36
+     - Off C_M in the preset, core M's outputs left the master's CMFB about 0.5 pF, and its loop oscillated (-36 degrees at tt, extracted core).
+     - major
+     - 4.7 pF switched onto each output in the preset only.
+     - cmfb_preset_phase_margin, cmfb_preset_ripple.
 
 The same review found sound: the swap of core M into the gm_B place (the gm_B and gm_Cd offsets enter node X, so the trim sees the same with either core), the settling of one bit (0.56 us at worst), the noise of the DAC and of the input switches (under 1 uV on 285 uVrms), the DAC tracking the bias reference over temperature, the isolation of the input during calibration, the headroom and the supply current (about 840 uA).

@@ -35,21 +35,26 @@ xmn12 on_cross chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 * output decode, break before make
 * The two output phases are cross-coupled NOR gates, so one phase must be off before the other turns on. An overlap would short the C_M plates in mid-integration.
 * Core M leaves the plates during the preset too, so its offset current does not load the target taps.
-xmp13 out_a SWAP VDDA VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp14 out_b CHOP out_a VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp15 out_c PRESET out_b VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp16 on_out on_out_x out_c VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+* Each phase also waits for on_preset to fall, so the plates never meet the preset short and load.
+xmp13 out_a SWAP VDDA VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp14 out_b CHOP out_a VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp15 out_c PRESET out_b VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp27 out_d on_preset out_c VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp16 on_out on_out_x out_d VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
 xmn13 on_out SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn14 on_out CHOP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn15 on_out PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn27 on_out on_preset VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn16 on_out on_out_x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
-xmp17 out_x_a SWAP VDDA VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp18 out_x_b chop_n out_x_a VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp19 out_x_c PRESET out_x_b VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
-xmp20 on_out_x on_out out_x_c VDDA sg13_hv_pmos w=4u l=0.4u ; four in series
+xmp17 out_x_a SWAP VDDA VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp18 out_x_b chop_n out_x_a VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp19 out_x_c PRESET out_x_b VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp28 out_x_d on_preset out_x_c VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
+xmp20 on_out_x on_out out_x_d VDDA sg13_hv_pmos w=5u l=0.4u ; five in series
 xmn17 on_out_x SWAP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn18 on_out_x chop_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn19 on_out_x PRESET VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
+xmn28 on_out_x on_preset VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 xmn20 on_out_x on_out VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; small gate
 
 * master inputs
@@ -73,6 +78,15 @@ xms14 MON on_out_x CMP VSS sg13_hv_nmos w=4u l=0.45u ; same as xms11
 * short core M's outputs during the preset
 * Its offset current then circulates here, while the master's CMFB holds their common mode.
 xms17 MOP on_preset MON VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, a few mV for 1 uA
+
+* load core M's outputs during the preset
+* Off the plates, core M's outputs carry only their own capacitance, on which the master's
+* CMFB loop oscillates. The load leaves with the preset, so C_M alone sets the integration,
+* and it floats until the next preset.
+xms18 MOP on_preset LDP VSS sg13_hv_nmos w=4u l=0.45u ; about 1.2 kOhm at ss, 125 C, its zero with the load near 28 MHz
+xms19 MON on_preset LDN VSS sg13_hv_nmos w=4u l=0.45u ; same as xms18
+XCLP LDP VSS cap_cmim w=56u l=56u ; 4.7 pF, 67 degrees at ff_cold, close to node Y's loop
+XCLN LDN VSS cap_cmim w=56u l=56u ; same as XCLP
 
 * plate hold decode, PRESET or SWAP
 * The plates stay on the target taps after the search, so no node floats once core M has left them.

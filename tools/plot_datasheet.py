@@ -46,7 +46,7 @@ def response():
 
 
 def calibration():
-    tran = gcmeas.read_table(LPF / "tran.txt", 6)
+    tran = gcmeas.read_table(LPF / "tran.txt", 8)
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.plot(tran[:, 0] * 1e6, tran[:, 1] * 1e3, label="OUTP - OUTN (mV)")
     axis.plot(tran[:, 0] * 1e6, tran[:, 2] * 100, label="DONE (x100)")

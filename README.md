@@ -23,19 +23,19 @@ Each transconductor is a balanced-output OTA whose gm is linear in a bias curren
 
 ## Results
 
-The lpf rows below come from `signoff run signoff/lpf.toml` of this version in a fresh clone (CI's run), the other rows from `signoff run signoff/lpf.toml` in the checkout on the version before the comparator's pair was lengthened, which changed only gc_comp and C_M, and the comparator rows from `signoff sim signoff/lpf.toml comp comp_offset` of this version. In the filter's configuration every gm place holds the drawn core gc_ota as extracted (wiring capacitance, each set of parallel fingers merged into one device by `tools/merge_fingers.py`); every other block is its schematic. The ota rows are given from both configurations: lpf.toml runs the merged netlist, ota.toml Magic's own. The limits are the specification's.
+Every row below comes from `signoff run signoff/lpf.toml` of this version in the checkout, and the ota rows also from `signoff run signoff/ota.toml` of the version before, which has the same core. In the filter's configuration every gm place holds the drawn core gc_ota as extracted (wiring capacitance, each set of parallel fingers merged into one device by `tools/merge_fingers.py`); every other block is its schematic. The ota rows are given from both configurations: lpf.toml runs the merged netlist, ota.toml Magic's own. The limits are the specification's.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Bench, view |
 |---|---|---|---|---|---|---|
-| Code found | 24 | 42 | 42 | 10 | 0 to 63 | lpf, extracted core |
-| -3 dB frequency after calibration (MHz) | 1.997 | 1.996 | 2.019 | 1.959 | 1.9 to 2.1 | lpf, extracted core |
-| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.960 | 1.991 to 2.019 | 1.991 to 2.021 | 1.954 to 1.973 | 1.9 to 2.1 | lpf, extracted core |
-| Enable to calibrated and settled (us) | 16.53 | 16.73 | 17.23 | 16.45 | 20 | lpf, extracted core |
-| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.5 | -44.2 | -44.7 | -40 | lpf, extracted core |
-| Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 298.6 | 218.1 | 284.5 | 300 at tt | lpf (.noise), extracted core |
-| VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.764 | 1.2 at tt | lpf, extracted core |
-| f3dB against code, worst deviation from a line (%) | 0.56 | | | | 3 at tt | tuning, extracted core |
-| Smallest CMFB phase margin (deg) | 73.9 | 76.0 | 75.3 | 70.7 | 45 | cmfb, extracted core |
+| Code found | 24 | 42 | 42 | 11 | 0 to 63 | lpf, extracted core |
+| -3 dB frequency after calibration (MHz) | 1.996 | 1.996 | 2.022 | 1.995 | 1.9 to 2.1 | lpf, extracted core |
+| f3dB with the code frozen, -40 to 125 C and 3.0 to 3.6 V (MHz) | 1.950 to 1.959 | 1.991 to 2.021 | 1.991 to 2.021 | 1.990 to 2.006 | 1.9 to 2.1 | lpf, extracted core |
+| Enable to calibrated and settled (us) | 16.53 | 16.73 | 17.23 | 16.43 | 20 | lpf, extracted core |
+| THD, 150 mV peak at 100 kHz (dB) | -49.4 | -55.5 | -44.2 | -44.9 | -40 | lpf, extracted core |
+| Output noise, 1 kHz to 10 MHz (uVrms) | 285.0 | 298.5 | 218.0 | 281.7 | 300 at tt | lpf (.noise), extracted core |
+| VDDA current after calibration (mA) | 0.826 | 0.987 | 0.599 | 0.765 | 1.2 at tt | lpf, extracted core |
+| f3dB against code, worst deviation from a line (%) | 0.55 | | | | 3 at tt | tuning, extracted core |
+| Smallest CMFB phase margin, every loop and each state of the search (deg) | 71.1 | 75.1 | 72.7 | 66.9 | 45 | cmfb, extracted core |
 | Bias start-up (us) | 1.07 | 1.15 | 1.15 | 1.01 | 2 | bias, schematic |
 | Excess phase of gm at 2 MHz (deg) | 2.09 | 2.34 | 2.29 | 1.91 | 2.5 | ota, extracted core (both configurations) |
 | gm r_out at 0.70 to 1.10 V | 2089 | 1220 | 2228 | 1975 | 1000 | ota, extracted core (lpf.toml) |
@@ -46,15 +46,15 @@ The lpf rows below come from `signoff run signoff/lpf.toml` of this version in a
 | DAC range, I_X at code 63 against code 0 | 2.498 | 2.498 | 2.498 | 2.498 | 2.45 to 2.55 | idac, schematic |
 | DAC settling to half an LSB (ns) | 21 | 41 | 15 | 141 | 375 | idac_settle, schematic |
 | Divider ratio, target against step | 8.000 | 8.000 | 8.000 | 8.000 | 7.99 to 8.01 | divider, schematic |
-| Model f3dB against the transistors at code 32 (%) | 0.16 | 0.30 | 0.14 | 0.06 | 3 | model, Verilog-A against extracted core |
+| Model f3dB against the transistors at code 32 (%) | 0.16 | 0.31 | 0.16 | 0.05 | 3 | model, Verilog-A against extracted core |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic, RTL in Icarus |
 | Logic flow: worst slack at the slow and fast corners (ns), routing violations | 0.329, 0.108, 0 | | | | at least 0, at least 0, 0 | flow, gc_cal through the kit's OpenROAD flow |
 
-The start-up cases ran at tt in the checkout's run (extracted core). With VDDA ramped from 0 V over 30 us, the search found code 24 (1.996 MHz) and the output settled 13.8 us after VDDA reached 3.0 V; with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it found code 23 (1.967 MHz) and settled 10.8 us after VREF reached 1.0 V; with VDDA or VREF held at 0 V until 3 us after EN it found code 24 and settled 19.7 and 19.4 us after EN. The 20 us count from the last of EN, VDDA at 3.0 V and VREF at 1.0 V.
+The start-up cases ran at tt in the checkout's run (extracted core). With VDDA ramped from 0 V over 30 us, the search found code 24 (1.996 MHz) and the output settled 13.8 us after VDDA reached 3.0 V; with VREF rising as 1.2 V (1 - exp(-t / 10 us)) it found code 24 (1.996 MHz) and settled 10.8 us after VREF reached 1.0 V; with VDDA or VREF held at 0 V until 3 us after EN it found code 24 and settled 19.7 and 19.4 us after EN. The 20 us count from the last of EN, VDDA at 3.0 V and VREF at 1.0 V.
 
-Over mismatch (CI's run, extracted core) the ten typical samples spread 0.72% sigma/mean (1.956 to 2.004 MHz, mean 0.8% below the nominal run), read -48.2 to -30.0 dB of THD with four above -40 dB, and 267.6 to 312.8 uVrms of noise with one above 300; with the found code frozen they read 1.895 to 1.996 MHz, one below 1.9 MHz. The other corners' samples read 1.941 to 2.012 MHz and -50.2 to -22.6 dB, and ff_cold sample 1 gave no value, because its forced-code operating point at -40 C failed in ngspice. The attribution of the second harmonic and the drift per core and device group, the three attempts on them and the review of a start-up trim are in the design notes and the design review. These rows, the operating points that fail in some samples, the crossings that missed and the parts not built yet stand in `signoff/pending` with their causes.
+Over mismatch (the same run, extracted core) the ten typical samples spread 0.85% sigma/mean (1.957 to 2.004 MHz, mean 0.8% below the nominal run), read -48.2 to -30.0 dB of THD with four above -40 dB, and 266.1 to 312.8 uVrms of noise with one above 300; with the found code frozen they read 1.880 to 1.977 MHz, two below 1.9 MHz. The other corners' samples read 1.941 to 2.012 MHz and -50.2 to -22.6 dB, and ff_cold sample 1 gave no value, because its operating points at -40 C and 3.6 V fell to ngspice's slow transient fallback and the run passed its time limit. The attribution of the second harmonic and the drift per core and device group, the three attempts on them and the review of a start-up trim are in the design notes and the design review. These rows, the operating points that fail in some samples, the crossings that missed and the parts not built yet stand in `signoff/pending` with their causes.
 
-Six planted faults are judged in CI: a CMFB sense pair of the wrong polarity (cmfb), a DAC leg of the wrong width (once on the tuning line and once on the model's agreement, 23.09% against 3% at tt), an inverted bit decision and a synchroniser without its asynchronous clear in gc_cal (logic bench and reset test), and an input-pair finger on the wrong gate net (lvs of the drawn core, signoff/ota.toml).
+Seven planted faults are judged in CI: a CMFB sense pair of the wrong polarity and the master's preset load left out of gc_calsw (cmfb), a DAC leg of the wrong width (once on the tuning line and once on the model's agreement, 23.09% against 3% at tt), an inverted bit decision and a synchroniser without its asynchronous clear in gc_cal (logic bench and reset test), and an input-pair finger on the wrong gate net (lvs of the drawn core, signoff/ota.toml).
 
 ## Set-up
 
