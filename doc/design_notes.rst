@@ -504,7 +504,7 @@ The load alone moved the found codes to 23 (1.968 MHz) at tt and 9 (1.924 MHz) a
 
 Nothing holds the load between presets: it keeps the charge of the last preset, about 0.9 V, and leaks toward the off switch's own balance. A keeper was tried three ways, each in a whole ``signoff run signoff/lpf.toml``: a weak NMOS to VCM (0.5 by 10 um, about 110 kOhm) left five typical samples and the VDDA-ramp and slow-VREF runs out of time, one to VSS while SWAP is high left the ss_hot and ss_cold runs without mismatch out of time, and a strong one to VCM left the late-VDDA run at tt stopping on too small a step at 3.545 us, as the first version of the load, before the decode change, had. Those runs shared the machine with other simulations, and a run of the present version under such load also left both ss_cold mismatch samples out of time, which ran when the run had the machine alone; so part of those time-outs may come from the load on the machine rather than from the keepers, and the keepers were not run again.
 
-Without a keeper the operating point has no level for the load, since only the off switch's leakage and ngspice's gmin tie it, and Newton may stop anywhere. The adcload bench's operating point stopped without a start value, so it starts Newton with the load at 0.9 V (``.nodeset``). The level matters to the filter after the swap, because core M's output carries the off switch: at ss_cold the lpf bench read f3dB 2.0215 MHz with the load near 0 V (``signoff run signoff/lpf.toml`` of this version, alone on the machine) and 2.0187 MHz with the same ``.nodeset`` in the lpf bench (the run before, same netlist), against 2.019 MHz without the load in the version before; the model bench's transistor run converged to the load near 0 V with or without the start value (1.7910 MHz at code 32, ``ngspice`` of its ss_cold deck). The ``.nodeset`` in the lpf bench also moved which mismatch samples converged (typical sample 1 ran out of time), so the lpf bench has none. The level and its 0.14% stand in the pending list.
+Without a keeper the operating point has no level for the load, since only the off switch's leakage and ngspice's gmin tie it, and Newton may stop anywhere. The adcload bench's operating point stopped without a start value, so it starts Newton with the load at 0.9 V (``.nodeset``). The level matters to the filter after the swap, because core M's output carries the off switch: at ss_cold the lpf bench read f3dB 2.0215 MHz with the load near 0 V (``signoff run signoff/lpf.toml`` of this version, alone on the machine) and 2.0187 MHz with the same ``.nodeset`` in the lpf bench (the run before, same netlist), against 2.019 MHz without the load in the version before; the model bench's transistor run converged to the load near 0 V with or without the start value (1.7910 MHz at code 32, ``ngspice`` of its ss_cold deck). The ``.nodeset`` in the lpf bench also moved which mismatch samples converged (typical sample 1 ran out of time), so the lpf bench has none. Switching the capacitors' lower plates to VSS instead, with the same devices, gave the node VSS as its level: the adcload operating point converged without a start value, the preset's margin read 70.5, 73.6, 72.1 and 66.5 degrees at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of cmfb, extracted core), and the search found the same codes, with 2.0187 MHz at ss_cold and 1.9928 MHz at ss_hot, where the open switch's leakage at 125 C now loads core M's output. In its whole run (``signoff run signoff/lpf.toml``, stopped before its faults) the frozen-code operating point at -40 C and 3.0 V failed at ff_cold without mismatch, and so did typical sample 1's, which the present version runs, so it was not kept. The level and its 0.14% stand in the pending list.
 
 The first cmfb_preset deck's operating point in the preset stopped at ss_hot and ff_cold, so the bench raises VDDA from 0 V over 20 ns.
 
