@@ -246,7 +246,7 @@ Its ports are inp, inn, outp, outn, vcm and vss. The outputs are node Y, so you 
      - 1.789, 1.791
      - 2.725, 2.726
 
-The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning``, last run on the version before the master's preset load, compared the two at nine codes across the range at every corner, where they agreed within 1.92% (tuning table, ``doc/model_tuning_table.rst``); the load moved the transistors' f3dB at code 32 by at most 0.13% (ss_cold) in the model bench.
+The model's f3dB agrees with the transistors' within 0.31% at code 32 over the corners, against 3%. The straight line of gm against I_X departs from the core's gm by at most 0.74% over the DAC's range. ``make tuning``, last run on the version before the master's preset load, compared the two at nine codes across the range at every corner, where they agreed within 1.92% (tuning table, ``doc/model_tuning_table.rst``); the load moved the transistors' f3dB at code 32 by at most 0.13% (ss_cold; model bench of ``signoff run signoff/lpf.toml`` of this version, extracted core).
 
 Curves
 ------
@@ -317,5 +317,5 @@ The items below are not met or not built yet, and stand in ``signoff/pending``.
 - In some mismatch samples the simulator cannot find the forced-code operating point at -40 C (ff_cold sample 1 of the checkout's run, and three of eleven samples on another seed at -40 C and 3.6 V), so those samples give no figure.
 - With the code frozen, a mismatched part can leave 1.9 to 2.1 MHz when its temperature moves far from the temperature of its calibration (1.880 MHz at -40 C in one typical sample); calibrate again after such a change.
 - At crossings of the ranges beyond the four corners, gm r_out falls below 1000 at fast or slow transistors with low-resistance passives and 125 C, and the frozen-code cutoff reads 1.799 MHz at slow transistors with low-resistance passives (calibrated at 27 C, held at 125 C and 3.0 V) and 2.116 MHz with those passives after a calibration at 125 C and 3.0 V (held at -40 C). Before the master's preset load was added, every calibration at the crossings, with the supplies on time or late, found its code within 1.957 to 2.015 MHz (lpf bench, ``signoff sim benches/crossings.toml``, extracted core; design notes, Crossings).
-- The master's preset load holds the charge of the last preset after the search and leaks slowly, and the off switch's load on the filter follows its level: in simulation the cutoff at ss_cold read 0.14% higher with the load near 0 V than near 0.9 V (design notes, Master's common-mode loop in the preset).
+- The master's preset load holds the charge of the last preset after the search and leaks slowly, and the off switch's load on the filter follows its level: the cutoff at ss_cold read 0.14% higher with the load near 0 V than near 0.9 V (lpf bench, two whole ``signoff run signoff/lpf.toml`` runs of this netlist, one with Newton started at 0.9 V, extracted core; design notes, Master's common-mode loop in the preset).
 - The second, programmable cutoff range is not defined yet.

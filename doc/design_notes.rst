@@ -500,13 +500,20 @@ gc_calsw now switches a cap_cmim onto each of core M's outputs in the preset onl
 
 The 56 um capacitor, 4.7 pF a side, was taken: the preset is now the smallest margin at every corner, within 4 degrees of node Y's loop (70.7 degrees at ff_cold), and larger plates buy little more. At the five crossings of the specification's ranges the preset read 69.3 to 72.7 degrees and its ripple at most 0.0115 mV (``signoff sim benches/crossings.toml cmfb cmfb_preset``, extracted core).
 
-The load alone moved the found codes to 23 (1.968 MHz) at tt and 9 (1.924 MHz) at ff_cold (``signoff sim`` of lpf, extracted core). At every strobe the plates read 3.1 mV higher at tt and 6.3 mV at ff_cold than before: the output decode took PRESET directly and turned core M back onto the plates one gate before on_preset opened the short and the load, so the load's charge reached the plates. Each output phase now also waits for on_preset to fall (a fifth PMOS in series and an NMOS in parallel in each NOR). The plates then read 0.4 to 0.5 mV below their old values at tt and 2.5 to 3.0 mV below at ff_cold, and the search finds codes 24, 42, 42 and 11 at tt, ss_hot, ss_cold and ff_cold (1.996, 1.996, 2.022 and 1.995 MHz), against 24, 42, 42 and 10 before (``signoff run signoff/lpf.toml`` of this version, extracted core).
+The load alone moved the found codes to 23 (1.968 MHz) at tt and 9 (1.924 MHz) at ff_cold (``signoff sim`` of lpf, extracted core). At every strobe the plates read 3.1 mV higher at tt and 6.3 mV at ff_cold than before (the plate voltages of the same runs against those of the version before): the output decode took PRESET directly and turned core M back onto the plates one gate before on_preset opened the short and the load, so the load's charge reached the plates. Each output phase now also waits for on_preset to fall (a fifth PMOS in series and an NMOS in parallel in each NOR). The plates then read 0.4 to 0.5 mV below their old values at tt and 2.5 to 3.0 mV below at ff_cold (``signoff sim`` of lpf at tt and ff_cold, extracted core), and the search finds codes 24, 42, 42 and 11 at tt, ss_hot, ss_cold and ff_cold (1.996, 1.996, 2.022 and 1.995 MHz), against 24, 42, 42 and 10 before (``signoff run signoff/lpf.toml`` of this version, extracted core).
 
-Nothing holds the load between presets: it keeps the charge of the last preset, about 0.9 V, and leaks toward the off switch's own balance. A keeper was tried three ways, each in a whole ``signoff run signoff/lpf.toml``: a weak NMOS to VCM (0.5 by 10 um, about 110 kOhm) left five typical samples and the VDDA-ramp and slow-VREF runs out of time, one to VSS while SWAP is high left the ss_hot and ss_cold runs without mismatch out of time, and a strong one to VCM left the late-VDDA run at tt stopping on too small a step at 3.545 us, as the first version of the load, before the decode change, had. Those runs shared the machine with other simulations, and a run of the present version under such load also left both ss_cold mismatch samples out of time, which ran when the run had the machine alone; so part of those time-outs may come from the load on the machine rather than from the keepers, and the keepers were not run again.
+Nothing holds the load between presets: it keeps the charge of the last preset, about 0.9 V, and leaks toward the off switch's own balance. A keeper was tried three ways, each in a whole ``signoff run signoff/lpf.toml`` (extracted core): a weak NMOS to VCM (0.5 by 10 um, about 110 kOhm) left five typical samples and the VDDA-ramp and slow-VREF runs out of time, one to VSS while SWAP is high left the ss_hot and ss_cold runs without mismatch out of time, and a strong one to VCM left the late-VDDA run at tt stopping on too small a step at 3.545 us, as the first version of the load, before the decode change, had. Those runs shared the machine with other simulations, and a run of the present version under such load also left both ss_cold mismatch samples out of time, which ran when the run had the machine alone; so part of those time-outs may come from the load on the machine rather than from the keepers, and the keepers were not run again.
 
-Without a keeper the operating point has no level for the load, since only the off switch's leakage and ngspice's gmin tie it, and Newton may stop anywhere. The adcload bench's operating point stopped without a start value, so it starts Newton with the load at 0.9 V (``.nodeset``). The level matters to the filter after the swap, because core M's output carries the off switch: at ss_cold the lpf bench read f3dB 2.0215 MHz with the load near 0 V (``signoff run signoff/lpf.toml`` of this version, alone on the machine) and 2.0187 MHz with the same ``.nodeset`` in the lpf bench (the run before, same netlist), against 2.019 MHz without the load in the version before; the model bench's transistor run converged to the load near 0 V with or without the start value (1.7910 MHz at code 32, ``ngspice`` of its ss_cold deck). The ``.nodeset`` in the lpf bench also moved which mismatch samples converged (typical sample 1 ran out of time), so the lpf bench has none. Switching the capacitors' lower plates to VSS instead, with the same devices, gave the node VSS as its level: the adcload operating point converged without a start value, the preset's margin read 70.5, 73.6, 72.1 and 66.5 degrees at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of cmfb, extracted core), and the search found the same codes, with 2.0187 MHz at ss_cold and 1.9928 MHz at ss_hot, where the open switch's leakage at 125 C now loads core M's output. In its whole run (``signoff run signoff/lpf.toml``, stopped before its faults) the frozen-code operating point at -40 C and 3.0 V failed at ff_cold without mismatch, and so did typical sample 1's, which the present version runs, so it was not kept. The level and its 0.14% stand in the pending list.
+Without a keeper the operating point has no level for the load, since only the off switch's leakage and ngspice's gmin tie it, and Newton may stop anywhere. The adcload bench's operating point stopped without a start value, so it starts Newton with the load at 0.9 V (``.nodeset``). The level matters to the filter after the swap, because core M's output carries the off switch: at ss_cold the lpf bench read f3dB 2.0215 MHz with the load near 0 V (``signoff run signoff/lpf.toml`` of this version, alone on the machine) and 2.0187 MHz with the same ``.nodeset`` in the lpf bench (the run before, same netlist), against 2.019 MHz without the load in the version before; the model bench's transistor run converged to the load near 0 V with or without the start value (1.7910 MHz at code 32, ``ngspice`` of its ss_cold deck). The ``.nodeset`` in the lpf bench also moved which mismatch samples converged (typical sample 1 ran out of time), so the lpf bench has none. Switching the capacitors' lower plates to VSS instead, with the same devices, gave the node VSS as its level: the adcload operating point converged without a start value, the preset's margin read 70.5, 73.6, 72.1 and 66.5 degrees at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of cmfb, extracted core), and the search found the same codes, with 2.0187 MHz at ss_cold and 1.9928 MHz at ss_hot, where the open switch's leakage at 125 C now loads core M's output. In its whole run (``signoff run signoff/lpf.toml``, stopped before its faults) the frozen-code operating point at -40 C and 3.0 V failed at ff_cold without mismatch, and so did typical sample 1's, which the present version runs, so it was not kept. The level and its 0.14% stand among the datasheet's limitations; no check fails on them.
+
+On seeds that CI does not use, the first five typical samples of seed 5113 (``signoff sim signoff/lpf.toml lpf --corner tt --samples 5 --seed 5113``, extracted core, the montecarlo target's seed) found codes 21, 21, 26, 24 and 22. Samples 1 to 4 read f3dB 1.967, 1.967, 2.009 and 1.996 MHz, THD -45.8, -40.4, -37.9 and -40.5 dB, noise 283.0, 282.3, 301.3 and 294.9 uVrms, the frozen-code low side 1.917, 1.906, 1.958 and 1.946 MHz, and calibrated and settled by 16.50 to 16.68 us. Sample 5 was still in its frozen-code operating point at 125 C after 26 minutes when the run was stopped for lack of time, so it gave no figure. Five samples say little of the yield; the 30-sample run of ``make montecarlo`` was not made on this version.
 
 The first cmfb_preset deck's operating point in the preset stopped at ss_hot and ff_cold, so the bench raises VDDA from 0 V over 20 ns.
+
+Calibration plot read with the wrong column count
+-------------------------------------------------
+
+When the lpf bench added VDDA and VREF to its transient table, ``tools/plot_datasheet.py`` still read it as six columns and stopped, so ``make plots`` left the calibration, noise and tuning curves of an older version in the datasheet. It now reads the eight columns, and the four curves were drawn again from ``signoff run signoff/lpf.toml`` of this version.
 
 Crossings of the specification's ranges
 ---------------------------------------

@@ -188,7 +188,7 @@ The plan was reviewed from the specification and the plan alone, before any circ
      - Not built. Offset-binary coding, or decisions inverted after a negative sign bit.
      - The logic bench with a negative and a positive target.
    * - 36
-     - Off C_M in the preset, core M's outputs left the master's CMFB about 0.5 pF, and its loop oscillated (-36 degrees at tt, extracted core).
+     - Off C_M in the preset, core M's outputs left the master's CMFB about 0.5 pF, and its loop oscillated (-36 degrees at tt, cmfb bench, extracted core).
      - major
      - 4.7 pF switched onto each output in the preset only.
      - cmfb_preset_phase_margin, cmfb_preset_ripple.
